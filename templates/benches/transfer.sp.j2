@@ -1,0 +1,32 @@
+* transfer bench of the receptor: OUT against photocurrent
+* ------------------------------------------------------------------
+* transfer.sp    DC transfer of the receptor, 10 pA to 10 nA
+* ------------------------------------------------------------------
+* Rendered by rungm netlist from templates/benches/transfer.sp.j2.
+* signoff replaces the model and cell includes with its own.
+.lib {{ pdk_lib }} tt
+.include ../cells/receptor.spice
+.param vdd = 1.8
+
+VDD    vdd   0      {vdd}
+IBIAS  vdd   ibias  {{ ibias_na }}n
+IPH    photo 0      10p
+XDUT   vdd   0      out photo ibias receptor
+
+.control
+set num_threads = 1
+shell rm -f transfer.dat
+
+* three points a decade from 10 pA to 10 nA
+let point = 0
+while point < 10
+  let current = 1e-11 * 10^(point / 3)
+  alter IPH dc = $&current
+  op
+  let vout = v(out)
+  echo "$&current $&vout" >> transfer.dat
+  let point = point + 1
+end
+echo "points = $&point"
+.endc
+.end

@@ -1,0 +1,36 @@
+* ------------------------------------------------------------------
+* receptor.spice    logarithmic photoreceptor, substrate pnp
+* ------------------------------------------------------------------
+* Rendered by rungm netlist from templates/cells/receptor.spice.j2
+* and sizing/receptor.toml.
+{%- macro fet(name, d, g, s, b) %}
+{%- set dev = fet_sizes[name] %}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.type }}_01v8 W={{ dev.w }} L={{ dev.l }}
+{%- endmacro %}
+
+.subckt receptor VDD VSS OUT PHOTO IBIAS
+
+* phototransistor: collector is the substrate
+XQ1 VSS PHOTO e {{ pnp.Q1 }}
+
+* mirror
+{{- fet("MPE", "e", "g", "VDD", "VDD") }}
+{{- fet("MPA", "OUT", "g", "VDD", "VDD") }}
+
+* feedback stack
+{{- fet("MN2", "OUT", "OUT", "mid", "VSS") }}
+{{- fet("MN1", "mid", "mid", "VSS", "VSS") }}
+
+* gain stage
+{{- fet("MD1", "d1", "e", "tail", "VSS") }}
+{{- fet("MD2", "g", "vref", "tail", "VSS") }}
+{{- fet("ML1", "d1", "d1", "VDD", "VDD") }}
+{{- fet("ML2", "g", "d1", "VDD", "VDD") }}
+{{- fet("MT", "tail", "IBIAS", "VSS", "VSS") }}
+
+* emitter reference and bias
+{{- fet("MPR", "vref", "vref", "VDD", "VDD") }}
+{{- fet("MNR", "vref", "IBIAS", "VSS", "VSS") }}
+{{- fet("MBD", "IBIAS", "IBIAS", "VSS", "VSS") }}
+
+.ends receptor
