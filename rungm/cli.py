@@ -8,16 +8,17 @@ import subprocess
 import sys
 from pathlib import Path
 
+import jinja2
+
 from rungm import render
 
 CELLS   = ["receptor"]
-BENCHES = ["transfer"]
+BENCHES = ["transfer", "kick"]
 
 
 def sizing_context(root):
     sizing = render.load_sizing(Path(root) / "sizing" / "receptor.toml")
-    return {"fet_sizes": sizing["fet"], "pnp": sizing["pnp"], "ibias_na": sizing["ibias_na"],
-            "pdk_lib": pdk_lib()}
+    return {"fet_sizes": sizing["fet"], "pnp": sizing["pnp"], "ibias_na": sizing["ibias_na"]}
 
 
 def netlist(root, build):
@@ -28,17 +29,6 @@ def netlist(root, build):
     for bench in BENCHES:
         written.append(render.render(f"benches/{bench}.sp.j2", build / "benches" / f"{bench}.sp", root, **context))
     return written
-
-
-def pdk_lib():
-    pdk_root = os.environ.get("PDK_ROOT")
-    pdk = os.environ.get("PDK", "sky130A")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    lib = Path(pdk_root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise RuntimeError(f"no model library for kit '{pdk}' at {lib}")
-    return lib
 
 
 def magic_rcfile():
@@ -92,6 +82,9 @@ def main(argv=None):
             written = netlist(root, build)
         else:
             written = layout(root, build)
+    except jinja2.TemplateError as error:
+        print(f"rungm: template error: {error}", file=sys.stderr)
+        return 1
     except (render.SizingError, RuntimeError) as error:
         print(f"rungm: {error}", file=sys.stderr)
         return 1

@@ -3,10 +3,9 @@
 * transfer.sp    DC transfer of the receptor, 10 pA to 10 nA
 * ------------------------------------------------------------------
 * Rendered by rungm netlist from templates/benches/transfer.sp.j2.
-* signoff replaces the model and cell includes with its own.
-.lib {{ pdk_lib }} tt
+* signoff supplies the models, corner, temperature and vdd, and
+* replaces the cell include with its own netlist.
 .include ../cells/receptor.spice
-.param vdd = 1.8
 
 VDD    vdd   0      {vdd}
 IBIAS  vdd   ibias  {{ ibias_na }}n

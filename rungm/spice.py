@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------
+# spice.py    batch ngspice runs in their own folders
+# ------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
+
+# ngspice often exits 0 after these, so its log is read as well
+ERROR_LINE = re.compile(
+    r"^\s*(error\b|\*\*\* error|fatal\b)"
+    r"|simulation\(s\) aborted"
+    r"|could not find a valid modelname"
+    r"|unknown subckt"
+    r"|timestep too small"
+    r"|no such vector"
+    r"|singular matrix",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def run(deck, folder, names, seed=1, executable="ngspice"):
+    """Runs deck text in folder and returns the values printed as 'name = number'."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    lines = deck.splitlines()
+    if not lines:
+        raise SpiceError(f"{path}: empty deck")
+
+    # fixed seed after the title line, one thread from the run folder's start-up file
+    lines.insert(1, f".option seed={seed}")
+    path.write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    if shutil.which(executable) is None:
+        raise SpiceError(f"{path}: {executable} is not on PATH")
+    log = folder / "ngspice.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            [executable, "-b", path.name],
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
+        )
+    output = log.read_text(errors="replace").splitlines()
+    if result.returncode != 0:
+        raise SpiceError(f"{path}: ngspice exited with {result.returncode}, see {log}")
+    for line in output:
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"{path}: ngspice error: {line.strip()}")
+    return parse_values(output, names, path)
+
+
+def parse_values(output, names, path):
+    found = {}
+    for line in output:
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in names:
+            text = match.group(2)
+            try:
+                found[match.group(1)] = float(text)
+            except ValueError:
+                raise SpiceError(f"{path}: unparsed value for {match.group(1)}: '{line.strip()}'") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{path}: no value printed for {', '.join(missing)}")
+    return found

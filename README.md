@@ -1,0 +1,57 @@
+# rungm
+
+rungm sizes always-on light-sensing front ends on the SKY130 1.8 V devices.
+It renders each cell's netlist and testbenches from Jinja2 templates, draws
+the layout as a Magic Tcl script from the kit's device generators, and hands
+the result to the `signoff` command for DRC, LVS, extraction and the benches
+at every corner.
+
+The first block is a logarithmic photoreceptor: a substrate pnp_05v5 whose
+emitter is held by a differential gain stage on a pfet mirror, with the
+mirrored current turned into a logarithmic voltage by a two-nfet
+subthreshold stack. It is sized by hand in `sizing/receptor.toml`.
+
+## 1. Commands
+
+On a fresh machine, from the project's root:
+
+| command     | does |
+|-------------|------|
+| `make`      | installs the Python package, renders every netlist, bench and layout from source, and runs `signoff run signoff/frontend.toml` |
+| `make test` | the same set-up, the pytest suite, then the same sign-off run |
+
+Both print the elapsed time of each stage. `.ci/run` calls `make test` and
+prints `signoff/pending`.
+
+## 2. Tools
+
+The project needs these tools of the machine image on PATH, and the kit in
+`$PDK_ROOT/sky130A`:
+
+| tool      | used for |
+|-----------|----------|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches on the extracted netlists at every corner, and the planted faults |
+| ngspice   | every bench and own simulation, one thread a run |
+| Magic     | layout from `magic::gencell`, GDS |
+| netgen, KLayout | used by `signoff` for LVS and DRC |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
+line of `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason, and the block is not signed off.
+
+The Python package imports numpy, scipy, pandas, matplotlib and jinja2,
+and its tests use pytest. All of them are installed from PyPI, so none
+needs a stand-in.
+
+## 3. Layout of the repository
+
+| folder       | holds |
+|--------------|-------|
+| `rungm/`     | the Python package and the `rungm` command |
+| `sizing/`    | hand sizing read by the templates |
+| `templates/` | Jinja2 templates of cells, benches and layout scripts |
+| `signoff/`   | sign-off configuration, the locked specification and the pending list |
+| `tests/`     | pytest, with own inputs in `cases/` and fault patches in `faults/` |
+| `doc/`       | the design review table |
+
+Everything under `build/` is generated and never committed.
