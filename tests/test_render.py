@@ -76,3 +76,19 @@ def test_wrong_kit_name(project, monkeypatch, capsys):
     monkeypatch.setenv("PDK", "nokit")
     assert cli.main(["--root", str(project), "layout"]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+def test_layout_script_follows_sizing(project):
+    context = cli.sizing_context(project)
+    script = render.render("layout/receptor.tcl.j2", project / "receptor.tcl", project, **context)
+    text = script.read_text()
+    for name, device in context["fet_sizes"].items():
+        assert re.search(rf"^set size\({name}\)\s+\[list {device['type']} {device['w']} {device['l']}\]$", text, re.M)
+    assert "magic::gencell sky130::$pnp_device XQ1" in text
+    assert "gds write" in text
+
+
+def test_missing_layout_template(project, capsys):
+    (project / "templates" / "layout" / "receptor.tcl.j2").unlink()
+    assert cli.main(["--root", str(project), "layout"]) == 1
+    assert "receptor.tcl.j2" in capsys.readouterr().err

@@ -27,5 +27,11 @@ while point < 10
   let point = point + 1
 end
 echo "points = $&point"
+
+* supply at 1 nA, bias included
+alter IPH dc = 1n
+op
+let supply = -1e9 * i(VDD)
+echo "supply_1n_na = $&supply"
 .endc
 .end
