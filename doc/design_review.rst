@@ -124,7 +124,7 @@ built, each with its own pending row.
    * - 1
      - With every node reset to 0.9 V, the input plates of Cs step to the
        buffered receptor outputs. At ff_hot and 10 pA these sit near
-       0.18 V (the transfer bench gives 0.183 V on the schematic), so the
+       0.18 V (the transfer bench gives 0.184 V on the extracted receptor), so the
        summing nodes fall to about 0.35 V and the nfet input pair is off.
      - In reset both Cs input plates connect to the reference buffer, and
        after release only the signal side switches to the signal buffer.
@@ -141,9 +141,10 @@ built, each with its own pending row.
    * - 3
      - Enabling a buffer puts gate charge on OUT, and a dim receptor
        cannot recover before the sample. The ``kick`` bench puts 1 fC on
-       OUT: at tt on the schematic it moves OUT by 40 mV, and 1.5 us later
-       7.3 mV is left at 160 pA against 0.03 mV at 1 nA. Times the gain
-       of 4, that is about 29 mV of output error against the 1 mV row.
+       OUT: at tt on the extracted receptor it moves OUT by 29 mV, and
+       1.5 us later 8.2 mV is left at 160 pA against 0.09 mV at 1 nA.
+       Times the gain of 4, that is about 33 mV of output error against
+       the 1 mV row.
      - The frontend bench runs a full EN cycle with real receptors and
        buffers, and bounds the sampled output against 4 times the OUT
        difference before EN. The buffer input is designed to meet it.
@@ -158,6 +159,9 @@ built, each with its own pending row.
        for 0.35 V per side.
      - Not built yet (``rungm:case_cm_swing``).
 
-The figures of case 3 come from
-``signoff sim signoff/frontend.toml kick --corner tt --schematic``.
-The other corners give 5.6 to 8.2 mV left at 160 pA on the same run.
+The figures of cases 1 and 3 come from
+``signoff sim signoff/frontend.toml transfer --corner ff_hot`` and
+``signoff sim signoff/frontend.toml kick``, both on the extracted
+receptor. The kick run leaves 6.7 to 8.9 mV at 160 pA over the four
+corners. ``signoff run`` does not run the ``kick`` bench, because no row
+of the specification uses it.
