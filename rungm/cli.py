@@ -53,6 +53,10 @@ def layout(root, build):
     for cell in CELLS:
         script = render.render(f"layout/{cell}.tcl.j2", folder / f"{cell}.tcl", root, **context)
         log = folder / f"{cell}.log"
+        gds = build / "gds" / f"{cell}.gds"
+
+        # A GDS left from an earlier run must not pass for this one.
+        gds.unlink(missing_ok=True)
 
         # Magic runs from build/layout, so the cell's .mag lands beside the script.
         with open(log, "w") as handle:
@@ -60,7 +64,6 @@ def layout(root, build):
                 ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
                 cwd=folder, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
             )
-        gds = build / "gds" / f"{cell}.gds"
         if result.returncode != 0 or not gds.is_file():
             raise RuntimeError(f"Magic failed on {script} (exit {result.returncode}), see {log}")
         written.append(gds)

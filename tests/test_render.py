@@ -92,3 +92,14 @@ def test_missing_layout_template(project, capsys):
     (project / "templates" / "layout" / "receptor.tcl.j2").unlink()
     assert cli.main(["--root", str(project), "layout"]) == 1
     assert "receptor.tcl.j2" in capsys.readouterr().err
+
+
+def test_failed_magic_run_leaves_no_stale_layout(project, capsys):
+    gds = project / "build" / "gds" / "receptor.gds"
+    gds.parent.mkdir(parents=True)
+    gds.write_text("left from an earlier run")
+    path = project / "templates" / "layout" / "receptor.tcl.j2"
+    path.write_text(path.read_text().replace("gds write ../gds/receptor.gds", "quit -noprompt"))
+    assert cli.main(["--root", str(project), "layout"]) == 1
+    assert "Magic failed" in capsys.readouterr().err
+    assert not gds.exists()
