@@ -141,9 +141,9 @@ built, each with its own pending row.
    * - 3
      - Enabling a buffer puts gate charge on OUT, and a dim receptor
        cannot recover before the sample. The ``kick`` bench puts 1 fC on
-       OUT: at tt on the extracted receptor it moves OUT by 29 mV, and
-       1.5 us later 8.2 mV is left at 160 pA against 0.09 mV at 1 nA.
-       Times the gain of 4, that is about 33 mV of output error against
+       OUT: at tt on the extracted receptor it moves OUT by 32 mV, and
+       1.5 us later 9.0 mV is left at 160 pA against 0.10 mV at 1 nA.
+       Times the gain of 4, that is about 36 mV of output error against
        the 1 mV row.
      - The frontend bench runs a full EN cycle with real receptors and
        buffers, and bounds the sampled output against 4 times the OUT
@@ -162,6 +162,6 @@ built, each with its own pending row.
 The figures of cases 1 and 3 come from
 ``signoff sim signoff/frontend.toml transfer --corner ff_hot`` and
 ``signoff sim signoff/frontend.toml kick``, both on the extracted
-receptor. The kick run leaves 6.7 to 8.9 mV at 160 pA over the four
+receptor. The kick run leaves 7.4 to 9.8 mV at 160 pA over the four
 corners. ``signoff run`` does not run the ``kick`` bench, because no row
 of the specification uses it.

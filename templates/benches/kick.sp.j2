@@ -3,16 +3,17 @@
 * kick.sp    OUT recovery after 1 fC, two photocurrents
 * ------------------------------------------------------------------
 * Rendered by rungm netlist from templates/benches/kick.sp.j2.
-* A 1 fC kick stands in for the gate charge that a buffer puts on
-* OUT when it is enabled.  The figures are the kick itself and what
-* is left of it 1.5 us later, the plan's settling window.
+* A 1 fC kick (10 uA for 100 ps, edges included) stands in for the
+* gate charge that a buffer puts on OUT when it is enabled.  The
+* figures are the kick itself and what is left of it 1.5 us later,
+* the plan's settling window.
 .include ../cells/receptor.spice
 
 VDD    vdd   0      {vdd}
 IBIAS  vdd   ibias  {{ ibias_na }}n
 IPH    photo 0      160p
 XDUT   vdd   0      out photo ibias receptor
-IKICK  0     out    pulse(0 10u 1u 10p 10p 80p 1)
+IKICK  0     out    pulse(0 10u 1u 10p 10p 90p 1)
 
 .control
 set num_threads = 1
