@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 # transfer grid: three points a decade from 10 pA to 10 nA
-TRANSFER_START  = 1e-11
-TRANSFER_POINTS = 10
+TRANSFER_START      = 1e-11
+TRANSFER_POINTS     = 10
 TRANSFER_PER_DECADE = 3
-GRID_TOLERANCE  = 1e-3
+GRID_TOLERANCE      = 1e-3
 
 
 class MeasureError(Exception):

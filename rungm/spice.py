@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # spice.py    batch ngspice runs in their own folders
 # ------------------------------------------------------------------
+import math
 import re
 import shutil
 import subprocess
@@ -16,6 +17,7 @@ ERROR_LINE = re.compile(
     r"|unknown subckt"
     r"|timestep too small"
     r"|no such vector"
+    r"|is not available or has zero length"
     r"|singular matrix",
     re.IGNORECASE,
 )
@@ -63,9 +65,12 @@ def parse_values(output, names, path):
         if match and match.group(1) in names:
             text = match.group(2)
             try:
-                found[match.group(1)] = float(text)
+                value = float(text)
             except ValueError:
-                raise SpiceError(f"{path}: unparsed value for {match.group(1)}: '{line.strip()}'") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise SpiceError(f"{path}: unparsed value for {match.group(1)}: '{line.strip()}'")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise SpiceError(f"{path}: no value printed for {', '.join(missing)}")

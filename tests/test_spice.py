@@ -54,3 +54,16 @@ def test_non_zero_exit(tmp_path):
 def test_missing_simulator(tmp_path):
     with pytest.raises(spice.SpiceError, match="not on PATH"):
         spice.run(DIVIDER.format(extra=""), tmp_path / "run", ["vout"], executable="nokit-ngspice")
+
+
+def test_error_with_zero_exit(tmp_path):
+    # ngspice goes on, and exits 0, after a control line names a missing vector
+    deck = DIVIDER.format(extra="print nosuchvec")
+    with pytest.raises(spice.SpiceError, match="ngspice error: .*nosuchvec"):
+        spice.run(deck, tmp_path / "run", ["vout"])
+
+
+def test_value_not_finite(tmp_path):
+    deck = DIVIDER.format(extra='echo "gain = nan"')
+    with pytest.raises(spice.SpiceError, match="unparsed value for gain"):
+        spice.run(deck, tmp_path / "run", ["vout", "gain"])
