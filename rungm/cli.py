@@ -13,7 +13,7 @@ import jinja2
 from rungm import render
 
 CELLS   = ["receptor"]
-BENCHES = ["transfer", "kick"]
+BENCHES = ["transfer", "kick", "loop"]
 
 
 def sizing_context(root):

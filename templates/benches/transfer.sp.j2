@@ -11,6 +11,7 @@ VDD    vdd   0      {vdd}
 IBIAS  vdd   ibias  {{ ibias_na }}n
 IPH    photo 0      10p
 XDUT   vdd   0      out photo ibias receptor
+.option gmin=1e-15
 
 .control
 set num_threads = 1

@@ -1,0 +1,38 @@
+* loop bench of the receptor: loop gain at the mirror gate
+* ------------------------------------------------------------------
+* loop.sp    double injection at g, four photocurrent decades
+* ------------------------------------------------------------------
+* Rendered by rungm netlist from templates/benches/loop.sp.j2 and run
+* by python3 -m rungm.loop, which puts the kit models and the receptor
+* netlist, with the mirror gates moved onto g_probe, in place of the
+* include below.
+.include ../cells/receptor.spice
+.option gmin=1e-15
+
+VDD    vdd    0       {vdd}
+IBIAS  vdd    ibias   {{ ibias_na }}n
+IPH    photo  0       10p
+XDUT   vdd    0       out photo ibias gdrive gload receptor_loop
+
+* series voltage and shunt current injection
+VPROBE gload  gdrive  dc 0 ac 1
+IPROBE 0      gdrive  dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+{%- for suffix, current in [("10p", "1e-11"), ("100p", "1e-10"), ("1n", "1e-9"), ("10n", "1e-8")] %}
+
+* photocurrent {{ suffix }}A
+alter IPH dc = {{ current }}
+alter @VPROBE[acmag] = 1
+alter @IPROBE[acmag] = 0
+ac dec 40 1m 1g
+wrdata loop_{{ suffix }}_v.dat v(gdrive) v(gload) i(VPROBE)
+alter @VPROBE[acmag] = 0
+alter @IPROBE[acmag] = 1
+ac dec 40 1m 1g
+wrdata loop_{{ suffix }}_i.dat v(gdrive) v(gload) i(VPROBE)
+{%- endfor %}
+.endc
+.end

@@ -1,0 +1,366 @@
+# ------------------------------------------------------------------
+# test_loop.py    loop probe edit, double injection and margins
+# ------------------------------------------------------------------
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rungm import cli, loop
+
+ROOT = Path(__file__).resolve().parent.parent
+
+EXTRACTED = """\
+* receptor, extracted by Magic
+.subckt receptor VDD VSS OUT PHOTO IBIAS
+X0 VSS IBIAS tail VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X1 VSS PHOTO e sky130_fd_pr__pnp_05v5_W0p68L0p68
+X3 VDD g e VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58
++ ps=4.58 w=2 l=2
+X4 OUT g VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X6 g vref tail VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
+X7 VDD d1 d1 VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X9 tail e d1 VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
+X11 g d1 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X13 VSS g VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6
+Cw21 VDD g 2.28728e-15
+Cw34 e g 3.5797e-16
+.ends receptor
+"""
+
+
+# ------------------------------------------------------------------
+# Netlist edit
+# ------------------------------------------------------------------
+def test_edit_moves_exactly_the_mirror_gates():
+    text, moved = loop.probe_netlist(EXTRACTED)
+    assert moved == {"e": "X3", "OUT": "X4"}
+    assert ".subckt receptor_loop VDD VSS OUT PHOTO IBIAS g g_probe" in text
+    assert "X3 VDD g_probe e VDD sky130_fd_pr__pfet_01v8" in text
+    assert "X4 OUT g_probe VDD VDD" in text
+    # the gain stage, the compensation and the wiring stay on g
+    assert "X11 g d1 VDD VDD" in text
+    assert "X6 g vref tail VSS" in text
+    assert "X13 VSS g VSS VSS" in text
+    assert "Cw21 VDD g 2.28728e-15" in text
+    assert text.count("g_probe") == 3
+
+
+def test_edit_reads_split_net_names():
+    text, moved = loop.probe_netlist(EXTRACTED.replace("X4 OUT g VDD", "X4 OUT g__2 VDD"))
+    assert moved == {"e": "X3", "OUT": "X4"}
+    assert "X4 OUT g_probe VDD VDD" in text
+
+
+def test_edit_fails_on_missing_net():
+    with pytest.raises(loop.LoopError, match="net g is not in"):
+        loop.probe_netlist(EXTRACTED.replace(" g ", " gx ").replace(" g\n", " gx\n"))
+
+
+def test_edit_fails_on_no_gate():
+    text = EXTRACTED.replace("X3 VDD g e", "X3 VDD d1 e").replace("X4 OUT g VDD", "X4 OUT d1 VDD")
+    with pytest.raises(loop.LoopError, match="drives e, OUT"):
+        loop.probe_netlist(text)
+
+
+def test_edit_fails_on_one_gate_missing():
+    with pytest.raises(loop.LoopError, match="drives OUT"):
+        loop.probe_netlist(EXTRACTED.replace("X4 OUT g VDD", "X4 OUT d1 VDD"))
+
+
+def test_edit_fails_on_a_third_gate():
+    text = EXTRACTED.replace(".ends", "X20 VDD g d1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends")
+    with pytest.raises(loop.LoopError, match="drives d1"):
+        loop.probe_netlist(text)
+
+
+def test_edit_fails_on_garbled_device():
+    text = EXTRACTED.replace("X4 OUT g VDD VDD sky130", "X4 OUT g VDD sky130")
+    with pytest.raises(loop.LoopError, match="cannot read the terminals"):
+        loop.probe_netlist(text)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 subcircuits"),
+    (EXTRACTED.replace(".ends receptor\n", ""), "no .ends"),
+    (EXTRACTED + EXTRACTED, "2 subcircuits"),
+    ("+ X1 a b\n" + EXTRACTED, "continuation"),
+])
+def test_edit_fails_on_unreadable_netlist(text, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.probe_netlist(text)
+
+
+# ------------------------------------------------------------------
+# Margins of known loops
+# ------------------------------------------------------------------
+FREQUENCY = np.logspace(-3, 9, 12 * loop.PER_DECADE + 1)
+
+
+def response(gain, poles, zeros=(), integrators=0, frequency=FREQUENCY):
+    s = 2j * np.pi * np.asarray(frequency)
+    value = gain * np.ones_like(s)
+    for pole in poles:
+        value = value / (1 + s / (2 * np.pi * pole))
+    for zero in zeros:
+        value = value * (1 + s / (2 * np.pi * zero))
+    return value / (s ** integrators if integrators else 1)
+
+
+def exact_margin(gain, poles, zeros=(), integrators=0):
+    """Crossing by bisection on the analytic magnitude, phase summed by hand."""
+    def magnitude(f):
+        return abs(response(gain, poles, zeros, integrators, [f])[0])
+    low, high = 1e-3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    crossing = math.sqrt(low * high)
+    phase = -90.0 * integrators
+    phase -= sum(math.degrees(math.atan(crossing / pole)) for pole in poles)
+    phase += sum(math.degrees(math.atan(crossing / zero)) for zero in zeros)
+    return crossing, 180.0 + phase
+
+
+@pytest.mark.parametrize("gain, poles, zeros, integrators", [
+    (1e4, [10.0, 3e5], [], 0),
+    (1e5, [1.0, 1e4, 2e5], [], 0),
+    (3e3, [2e4, 5e5], [], 1),
+])
+def test_margin_of_known_loops(gain, poles, zeros, integrators):
+    crossing, expected = exact_margin(gain, poles, zeros, integrators)
+    figure = loop.margin(FREQUENCY, response(gain, poles, zeros, integrators))
+    assert figure["ugf_hz"] == pytest.approx(crossing, rel=0.01)
+    assert figure["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert figure["dc_db"] == pytest.approx(20 * math.log10(abs(response(gain, poles, zeros, integrators)[0])))
+
+
+def test_two_pole_margin_by_hand():
+    # 1e4 / ((1 + s/p1)(1 + s/p2)) with p1 = 10 Hz and p2 = 100 kHz.  With
+    # x = f / p2 the crossing solves x^2 (1 + x^2) = 1, so x = 0.786 and
+    # f = 78.6 kHz, and the margin is 90 - atan(0.786) = 51.8 degrees.
+    figure = loop.margin(FREQUENCY, response(1e4, [10.0, 1e5]))
+    assert figure["ugf_hz"] == pytest.approx(78.6e3, rel=0.01)
+    assert figure["pm_deg"] == pytest.approx(51.8, abs=0.3)
+
+
+def test_phase_below_minus_180_before_the_crossing():
+    # An integrator and two poles at 1 Hz take the phase to -270 degrees;
+    # two zeros at 100 Hz bring it back to -90 before the crossing.
+    poles, zeros = [1.0, 1.0], [100.0, 100.0]
+    frequency = np.logspace(-3, 9, 241)
+    gain = response(1e9, poles, zeros, 1, frequency)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    assert phase.min() < -225
+    crossing, expected = exact_margin(1e9, poles, zeros, 1)
+    figure = loop.margin(frequency, gain)
+    assert figure["ugf_hz"] == pytest.approx(crossing, rel=0.01)
+    assert figure["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert figure["pm_deg"] > 80
+
+
+def test_margin_is_read_at_the_last_crossing():
+    # gain falls through unity at 100 Hz, returns above it and falls for
+    # good at 100 kHz; the phase runs linearly in log f
+    decades = np.log10(FREQUENCY)
+    magnitude_db = np.interp(decades, [-3, 2, 4, 5, 9], [40, 0, 6, 0, -40])
+    phase = -90 - 10 * (decades + 3)
+    gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    figure = loop.margin(FREQUENCY, gain)
+    assert figure["ugf_hz"] == pytest.approx(1e5, rel=0.01)
+    assert figure["pm_deg"] == pytest.approx(180 - 90 - 80, abs=0.2)
+
+
+def test_crossing_just_inside_the_last_point():
+    frequency = np.logspace(0, 6, 121)
+    # single pole at 1 Hz with a crossing at 0.98 MHz
+    figure = loop.margin(frequency, response(0.98e6, [1.0], frequency=frequency))
+    assert figure["ugf_hz"] == pytest.approx(0.98e6, rel=0.01)
+
+
+def test_crossing_just_past_the_last_point():
+    frequency = np.logspace(0, 6, 121)
+    with pytest.raises(loop.LoopError, match="does not cross unity"):
+        loop.margin(frequency, response(1.02e6, [1.0], frequency=frequency))
+
+
+def test_coarse_sweep_is_an_error():
+    # a resonance with Q = 20 at 1 kHz turns the phase by 180 degrees
+    # within a few percent of frequency
+    frequency = np.logspace(-3, 9, 12 * 10 + 1)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * 1e3
+    gain = 1e4 / (1 + s / (2 * np.pi * 1e-2)) / (1 + s / (20 * w0) + (s / w0) ** 2)
+    with pytest.raises(loop.LoopError, match="cannot decide its direction"):
+        loop.margin(frequency, gain)
+
+
+def test_phase_lead_past_zero_at_the_crossing_is_an_error():
+    # one pole and a right-half-plane pole pair, as a local loop inside
+    # the probe gives: the phase rises while the gain falls
+    s = 2j * np.pi * FREQUENCY
+    w0 = 2 * np.pi * 1e3
+    gain = 1e4 / (1 + s / (2 * np.pi * 1e-1)) / (1 - s / (2 * w0) + (s / w0) ** 2)
+    with pytest.raises(loop.LoopError, match="not minimum-phase"):
+        loop.margin(FREQUENCY, gain)
+
+
+def test_positive_feedback_is_an_error():
+    with pytest.raises(loop.LoopError, match="positive feedback"):
+        loop.margin(FREQUENCY, -response(1e4, [10.0, 3e5]))
+
+
+def test_gain_below_unity_is_an_error():
+    with pytest.raises(loop.LoopError, match="never exceeds unity"):
+        loop.margin(FREQUENCY, response(0.5, [10.0]))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_non_finite_gain_is_an_error(bad):
+    gain = response(1e4, [10.0, 3e5])
+    gain[40] = bad
+    with pytest.raises(loop.LoopError, match="not finite"):
+        loop.margin(FREQUENCY, gain)
+
+
+# ------------------------------------------------------------------
+# Double injection on a known two-port
+# ------------------------------------------------------------------
+def write_injections(folder, suffix, amplifier, output_impedance, load_impedance):
+    """AC records of both injections for a driver -A v(load) behind Zo, into ZL.
+
+    The true loop gain of this loop is A ZL / (ZL + Zo).
+    """
+    ratio = output_impedance / load_impedance
+    load_v = 1 / (1 + amplifier + ratio)
+    driver_v = load_v - 1
+    node = 1 / ((1 + amplifier) / output_impedance + 1 / load_impedance)
+    current = -node / load_impedance
+
+    def record(path, driver, load, probe):
+        rows = [" frequency v(gdrive) v(gdrive) v(gload) v(gload) i(vprobe) i(vprobe)"]
+        for values in zip(FREQUENCY, driver, load, probe):
+            f, x, y, i = values
+            rows.append(" ".join(f"{v:.9e}" for v in (f, x.real, x.imag, y.real, y.imag, i.real, i.imag)))
+        path.write_text("\n".join(rows) + "\n")
+
+    record(folder / f"loop_{suffix}_v.dat", driver_v, load_v, np.zeros_like(load_v) + 1e-3)
+    record(folder / f"loop_{suffix}_i.dat", node, node, current)
+    return amplifier * load_impedance / (load_impedance + output_impedance)
+
+
+def two_port(gain, pole_hz, output_ohm, load_farad):
+    s = 2j * np.pi * FREQUENCY
+    amplifier = gain / (1 + s / (2 * np.pi * pole_hz))
+    load = 1 / (s * load_farad)
+    return amplifier, output_ohm * np.ones_like(s), load
+
+
+def test_double_injection_recovers_the_true_loop_gain(tmp_path):
+    # Output impedance comparable with the load near the crossing, so a
+    # voltage ratio alone would be wrong by the loading term.
+    amplifier, output, load = two_port(1e4, 100.0, 1e5, 1e-12)
+    true = write_injections(tmp_path, "1n", amplifier, output, load)
+    frequency, gain = loop.loop_gain(loop.read_injection(tmp_path / "loop_1n_v.dat"),
+                                     loop.read_injection(tmp_path / "loop_1n_i.dat"))
+    assert np.allclose(gain, true, rtol=1e-6)
+    assert not np.allclose(gain, amplifier, rtol=0.1)
+
+
+def test_least_margin_is_taken_in_either_order(tmp_path):
+    margins = {}
+    for order in (["10p", "100p", "1n", "10n"], ["10n", "1n", "100p", "10p"]):
+        folder = tmp_path / order[0]
+        folder.mkdir()
+        for rank, suffix in enumerate(order):
+            amplifier, output, load = two_port(1e4, 100.0, 1e3, 1e-12)
+            # a second pole that moves closer to the crossing down the list
+            s = 2j * np.pi * FREQUENCY
+            amplifier = amplifier / (1 + s / (2 * np.pi * (4e9 / 2 ** rank)))
+            write_injections(folder, suffix, amplifier, output, load)
+        figures = loop.figures(folder)
+        decades = [figures[f"pm_{suffix}_deg"] for suffix in ("10p", "100p", "1n", "10n")]
+        assert len(set(np.round(decades, 3))) == 4
+        assert figures["pm_min_deg"] == min(decades)
+        margins[order[0]] = figures
+    assert margins["10p"]["pm_min_deg"] == pytest.approx(margins["10p"]["pm_10n_deg"])
+    assert margins["10n"]["pm_min_deg"] == pytest.approx(margins["10n"]["pm_10p_deg"])
+
+
+def test_missing_record_fails(tmp_path):
+    amplifier, output, load = two_port(1e4, 100.0, 1e5, 1e-12)
+    for suffix in ("10p", "100p", "1n"):
+        write_injections(tmp_path, suffix, amplifier, output, load)
+    with pytest.raises(loop.LoopError, match="loop_10n_v.dat: AC data not found"):
+        loop.figures(tmp_path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:5] + [lines[5] + " 1.0"] + lines[6:], "expected 7 columns"),
+    (lambda lines: lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:], "not a number"),
+    (lambda lines: lines[:5] + [" ".join(lines[5].split()[:3] + ["nan"] + lines[5].split()[4:])] + lines[6:], "not finite"),
+    (lambda lines: lines[:5] + [lines[7], lines[6]] + lines[8:], "do not rise"),
+    (lambda lines: lines[:2], "fewer than two"),
+])
+def test_garbled_record_fails(tmp_path, edit, message):
+    amplifier, output, load = two_port(1e4, 100.0, 1e5, 1e-12)
+    write_injections(tmp_path, "1n", amplifier, output, load)
+    path = tmp_path / "loop_1n_v.dat"
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(loop.LoopError, match=message):
+        loop.read_injection(path)
+
+
+# ------------------------------------------------------------------
+# The bench on the schematic
+# ------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def rendered(tmp_path_factory):
+    project = tmp_path_factory.mktemp("project")
+    for folder in ("templates", "sizing"):
+        shutil.copytree(ROOT / folder, project / folder)
+    cli.netlist(project, project / "build")
+    return project / "build"
+
+
+def test_bench_runs_on_the_schematic(rendered, tmp_path):
+    assert loop.main(["--deck", str(rendered / "benches" / "loop.sp"),
+                      "--schematic", str(rendered / "cells" / "receptor.spice"),
+                      "--corner", "tt", "--dir", str(tmp_path)]) == 0
+
+
+def test_second_break_point_agrees(rendered, tmp_path):
+    """The same loop broken at the input of the gain stage gives the same margin."""
+    cell = (rendered / "cells" / "receptor.spice").read_text()
+    at_gate = loop.run(rendered / "benches" / "loop.sp", write_header(tmp_path), rendered / "cells" / "receptor.spice",
+                       tmp_path / "gate")
+
+    # move the gain-stage input off e and rename the nets so that the
+    # edit breaks the MD1 gate wire instead
+    moved = cell.replace("XMD1 d1 e tail VSS", "XMD1 d1 e_in tail VSS")
+    assert moved != cell
+    input_break = tmp_path / "input.spice"
+    input_break.write_text(moved.replace(".subckt receptor VDD VSS OUT PHOTO IBIAS",
+                                         ".subckt receptor_loop VDD VSS OUT PHOTO IBIAS e e_in"))
+    deck = (rendered / "benches" / "loop.sp").read_text()
+    deck = deck.replace(".include ../cells/receptor.spice",
+                        f".include {tmp_path / 'header.spice'}\n.include {input_break}")
+    folder = tmp_path / "input"
+    folder.mkdir()
+    (folder / "loop.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    import subprocess
+    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, check=True, capture_output=True)
+    at_input = loop.figures(folder)
+    for suffix in ("10p", "100p", "1n", "10n"):
+        assert at_input[f"pm_{suffix}_deg"] == pytest.approx(at_gate[f"pm_{suffix}_deg"], abs=3.0)
+        assert at_input[f"ugf_{suffix}_hz"] == pytest.approx(at_gate[f"ugf_{suffix}_hz"], rel=0.1)
+
+
+def write_header(folder):
+    from rungm import corners
+    path = Path(folder) / "header.spice"
+    path.write_text(corners.header("tt"))
+    return path
