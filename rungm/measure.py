@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 # transfer grid: three points a decade from 10 pA to 10 nA
 TRANSFER_START      = 1e-11
@@ -14,21 +15,40 @@ TRANSFER_POINTS     = 10
 TRANSFER_PER_DECADE = 3
 GRID_TOLERANCE      = 1e-3
 
+# kick runs: late window of OUT, the stimulus at 20 us
+WINDOW_START        = 200e-6
+WINDOW_STOP         = 300e-6
+WINDOW_SLACK        = 0.5e-6
+MINIMUM_POINTS      = 400
+KICK_CURRENTS       = ("10p", "100p", "1n", "10n")
+KICK_SOURCES        = ("photo", "out")
+WRDATA_HEADER       = ("time", "v(out)")
+
+# settling fits: log grids of tau and of the dark age, in s
+TAU_LOWEST          = 5e-6
+TAU_HIGHEST         = 10.0
+AGE_LOWEST          = 5e-6
+AGE_HIGHEST         = 10.0
+GRID_PER_DECADE     = 20
+
 
 class MeasureError(Exception):
     pass
 
 
-def read_columns(path, columns):
+def read_columns(path, columns, header=None):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: data file not found") from None
+    filled = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
+    if header is not None and filled:
+        number, line = filled.pop(0)
+        if line.split() != list(header):
+            raise MeasureError(f"{path}:{number}: expected the header '{' '.join(header)}', got '{line.strip()}'")
     rows = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
+    for number, line in filled:
         fields = line.split()
         if len(fields) != columns:
             raise MeasureError(f"{path}:{number}: expected {columns} numbers, got '{line}'")
@@ -73,18 +93,117 @@ def transfer(path):
     return {"slope_mv_dec": slope, "conformity_mv": conformity}
 
 
+def late_window(path):
+    data = read_columns(path, 2, WRDATA_HEADER)
+    times, volts = data[:, 0], data[:, 1]
+    falls = np.flatnonzero(np.diff(times) <= 0)
+    if falls.size:
+        raise MeasureError(f"{path}: time does not rise after {times[falls[0]]:g} s")
+
+    # ngspice keeps its first point up to one step after the tran start
+    if times[0] > WINDOW_START + WINDOW_SLACK or times[-1] < WINDOW_STOP - WINDOW_SLACK:
+        raise MeasureError(
+            f"{path}: data from {1e6 * times[0]:.2f} to {1e6 * times[-1]:.2f} us, "
+            f"the window is {1e6 * WINDOW_START:.0f} to {1e6 * WINDOW_STOP:.0f} us"
+        )
+    inside = (times >= WINDOW_START) & (times <= WINDOW_STOP)
+    if np.count_nonzero(inside) < MINIMUM_POINTS:
+        raise MeasureError(f"{path}: {np.count_nonzero(inside)} points in the window, fewer than {MINIMUM_POINTS}")
+    return times[inside], volts[inside]
+
+
+def least_spread(volts, column):
+    """Residual of a + b * column that leaves the least peak-to-peak."""
+    basis = np.column_stack([np.ones_like(column), column])
+    residual = volts - basis @ np.linalg.lstsq(basis, volts, rcond=None)[0]
+
+    # Search b around the least-squares one: no better b lies further off
+    # than twice the least-squares spread over the column's spread.
+    span = 2.0 * np.ptp(residual) / np.ptp(column)
+    if span == 0.0:
+        return residual
+    refined = minimize_scalar(
+        lambda shift: np.ptp(residual - shift * column),
+        bounds=(-span, span), method="bounded", options={"xatol": 1e-6 * span},
+    )
+    better = residual - refined.x * column
+    return better if np.ptp(better) < np.ptp(residual) else residual
+
+
+def settling_residual(times, volts, shape, lowest, highest):
+    """Residual of the settling curve a + b * shape(times, p) that leaves the least peak-to-peak."""
+
+    # Least squares alone tilts the curve to take up the part period of a
+    # ring at the window's end and reads several percent high, so each p
+    # keeps the a and b that leave the least peak-to-peak.
+    def residual(log_parameter):
+        column = shape(times, 10.0 ** log_parameter)
+        return least_spread(volts, (column - np.mean(column)) / np.std(column))
+
+    def spread(log_parameter):
+        return float(np.ptp(residual(log_parameter)))
+
+    # coarse grid, then a bounded search between the best point's neighbours
+    decades = math.log10(highest / lowest)
+    grid = math.log10(lowest) + np.linspace(0.0, decades, round(decades * GRID_PER_DECADE) + 1)
+    spreads = [spread(point) for point in grid]
+    best = int(np.argmin(spreads))
+    bounds = (grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)])
+    refined = minimize_scalar(spread, bounds=bounds, method="bounded", options={"xatol": 1e-4})
+    chosen = refined.x if refined.fun < spreads[best] else grid[best]
+    return residual(chosen)
+
+
+def exponential(times, tau):
+    return np.exp(-(times - WINDOW_START) / tau)
+
+
+def logarithm(times, age):
+    return -np.log(times - WINDOW_START + age)
+
+
+def kick_runs():
+    runs = {f"{source}_{current}": (exponential, TAU_LOWEST, TAU_HIGHEST)
+            for source in KICK_SOURCES for current in KICK_CURRENTS}
+
+    # The dark decline a - b ln(t - t_step + c) sets in only once OUT has
+    # slewed down from its 10 nA level, so c may lie well below zero.  The
+    # scan is over the age t_start - t_step + c, which keeps it positive.
+    runs["dark"] = (logarithm, AGE_LOWEST, AGE_HIGHEST)
+    return runs
+
+
+def ring(path, shape, lowest, highest):
+    times, volts = late_window(path)
+    residual = settling_residual(times, volts, shape, lowest, highest)
+    spread = 1e3 * float(np.ptp(residual))
+    if not math.isfinite(spread):
+        raise MeasureError(f"{path}: the settling fit is not finite")
+    return spread
+
+
+def kick(folder):
+    rings = {f"ring_{name}_mv": ring(Path(folder) / f"kick_{name}.dat", *fit) for name, fit in kick_runs().items()}
+    return {"ring_mv": max(rings.values()), **rings}
+
+
+MEASURES = {"transfer": transfer, "kick": kick}
+
+# these read several files from the run folder
+FOLDER_MEASURES = {"kick"}
+
+
 def default_path(name):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    return Path(folder) / f"{name}.dat"
-
-
-MEASURES = {"transfer": transfer}
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if name in FOLDER_MEASURES:
+        return folder
+    return folder / f"{name}.dat"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in MEASURES or len(argv) > 2:
-        print(f"usage: python3 -m rungm.measure {{{','.join(MEASURES)}}} [FILE]", file=sys.stderr)
+        print(f"usage: python3 -m rungm.measure {{{','.join(MEASURES)}}} [FILE or FOLDER]", file=sys.stderr)
         return 2
     name = argv[0]
     path = Path(argv[1]) if len(argv) == 2 else default_path(name)

@@ -1,42 +1,79 @@
-* kick bench of the receptor: recovery of OUT from a charge kick
+* kick bench of the receptor: late ring of OUT after a charge kick
 * ------------------------------------------------------------------
-* kick.sp    OUT recovery after 1 fC, two photocurrents
+* kick.sp    late ring of OUT after kicks and a dark step
 * ------------------------------------------------------------------
 * Rendered by rungm netlist from templates/benches/kick.sp.j2.
-* A 1 fC kick (10 uA for 100 ps, edges included) stands in for the
-* gate charge that a buffer puts on OUT when it is enabled.  The
-* figures are the kick itself and what is left of it 1.5 us later,
-* the plan's settling window.
+* signoff supplies the models, corner, temperature and vdd, and
+* replaces the cell include with its own netlist.
+{%- set currents = ["10p", "100p", "1n", "10n"] %}
+{%- set photo_kick = "0 1n 20u 100p 100p 9.9n 1" %}
+{%- set out_kick   = "0 10u 20u 10p 10p 90p 1" %}
+{%- set dark_step  = "0 10n 20u 10n 10n 1 1" %}
+{%- set quiet      = "0 0 20u 10p 10p 90p 1" %}
 .include ../cells/receptor.spice
+
+* The default gmin of 1e-12 S across the reverse-biased junctions
+* feeds about 1 pA into the base, a tenth of the dimmest photocurrent.
+.option gmin=1e-15
 
 VDD    vdd   0      {vdd}
 IBIAS  vdd   ibias  {{ ibias_na }}n
-IPH    photo 0      160p
+IPH    photo 0      10p
 XDUT   vdd   0      out photo ibias receptor
-IKICK  0     out    pulse(0 10u 1u 10p 10p 90p 1)
+
+* kicks at 20 us, off until the runs below switch them on
+IPHOTO 0     photo  pulse({{ quiet }})
+IKICK  0     out    pulse({{ quiet }})
+IDARK  0     photo  pulse({{ quiet }})
 
 .control
 set num_threads = 1
+set wr_singlescale
+set wr_vecnames
+shell rm -f kick_*.dat
 
-* dim signal at 160 pA
+* Every run is a tran without uic, so each one starts from its own
+* operating point; only 200 to 300 us is kept and written.
+
+* 10 fC into PHOTO, 1 nA for 10 ns
+alter @IPHOTO[pulse] = [ {{ photo_kick }} ]
+{%- for current in currents %}
+alter IPH dc = {{ current }}
+tran 0.2u 300u 200u 0.2u
+wrdata kick_photo_{{ current }}.dat v(out)
+{%- endfor %}
+alter @IPHOTO[pulse] = [ {{ quiet }} ]
+
+* 1 fC onto OUT, 10 uA for 100 ps with edges
+alter @IKICK[pulse] = [ {{ out_kick }} ]
+{%- for current in currents %}
+alter IPH dc = {{ current }}
+tran 0.2u 300u 200u 0.2u
+wrdata kick_out_{{ current }}.dat v(out)
+{%- endfor %}
+alter @IKICK[pulse] = [ {{ quiet }} ]
+
+* dark recovery: IDARK cancels 10 nA of IPH from 20 us
+alter IPH dc = 10n
+alter @IDARK[pulse] = [ {{ dark_step }} ]
+tran 0.2u 300u 200u 0.2u
+wrdata kick_dark.dat v(out)
+alter @IDARK[pulse] = [ {{ quiet }} ]
+
+* Buffer case: 1 fC onto OUT at 1 us, as the gate charge of a buffer
+* enabled for a readout, and what is left after the readout settling
+* window of 1.5 us.
+alter @IKICK[pulse] = [ 0 10u 1u 10p 10p 90p 1 ]
+{%- for name, current in [("dim", "160p"), ("bright", "1n")] %}
+alter IPH dc = {{ current }}
 tran 2n 3u 0 2n
 meas tran before find v(out) at=0.99u
 meas tran peak max v(out) from=1u to=1.1u
 meas tran after find v(out) at=2.5u
 let kick = 1e3 * (peak - before)
 let left = 1e3 * (after - before)
-echo "kick_dim_mv = $&kick"
-echo "left_dim_mv = $&left"
-
-* brighter reference at 1 nA
-alter IPH dc = 1n
-tran 2n 3u 0 2n
-meas tran before find v(out) at=0.99u
-meas tran peak max v(out) from=1u to=1.1u
-meas tran after find v(out) at=2.5u
-let kick = 1e3 * (peak - before)
-let left = 1e3 * (after - before)
-echo "kick_bright_mv = $&kick"
-echo "left_bright_mv = $&left"
+echo "kick_{{ name }}_mv = $&kick"
+echo "left_{{ name }}_mv = $&left"
+{%- endfor %}
 .endc
 .end
