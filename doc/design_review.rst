@@ -89,8 +89,10 @@ to a later part is marked as not built, with the pending row that holds it.
      - major
      - PHOTO may carry added base capacitance, and the sizing predicts the
        margin at each decade.
-     - ``loop`` bench at every decade. Not built yet
-       (``rungm:bench_loop``).
+     - ``loop`` bench at every decade in ``signoff run`` on the
+       extracted receptor (rows ``receptor_stability`` and
+       ``receptor_pm``). The sizing's own prediction is not built yet
+       (``rungm:receptor_sizing``).
    * - 8
      - With no device table at ff 85 C, a slope scaled from 27 C missed
        the probe by 8 mV/decade near the top of the window.
@@ -148,8 +150,9 @@ built, each with its own pending row.
      - The frontend bench runs a full EN cycle with real receptors and
        buffers, and bounds the sampled output against 4 times the OUT
        difference before EN. The buffer input is designed to meet it.
-     - ``kick`` bench in ``signoff run`` (figures only). The bound is not
-       built yet (``rungm:case_buffer_kick``).
+     - The ``kick`` bench prints the figures (``kick_dim_mv``,
+       ``left_dim_mv``) in ``signoff run``, but no row bounds them. The
+       frontend bound is not built yet (``rungm:case_buffer_kick``).
    * - 4
      - The ``cm`` bench tests differential outputs of +-0.4 V, but the
        readout swings +-0.7 V, where both CMFB sense pairs are fully
@@ -162,6 +165,123 @@ built, each with its own pending row.
 The figures of cases 1 and 3 come from
 ``signoff sim signoff/frontend.toml transfer --corner ff_hot`` and
 ``signoff sim signoff/frontend.toml kick``, both on the extracted
-receptor. The kick run leaves 7.4 to 9.8 mV at 160 pA over the four
-corners. ``signoff run`` does not run the ``kick`` bench, because no row
-of the specification uses it.
+receptor as it first landed. The kick run left 7.4 to 9.8 mV at 160 pA
+over the four corners. On the compensated receptor ``signoff run`` gives
+7.4 to 9.8 mV as well (``left_dim_mv``), because the buffer case is set
+by the stack on OUT, not by the emitter loop.
+
+3. Findings of review runs on the landed receptor
+=================================================
+
+The receptor of the first landing was run outside CI on its schematic and
+extracted netlists. The failing case and the findings that it led to are
+listed below. The figures of the failing case and of the failing cases of
+findings 10 and 11 come from those review runs, on the schematic of commit
+86831a6. The covers name their own runs.
+
+The failing case was the schematic receptor at tt, 1.8 V, IBIAS 20 nA and
+gmin 1e-15, with Iph held and 10 fC put into PHOTO at 20 us. From 200 to
+300 us the mirror gate swung from 1.006 to 1.795 V and OUT from 0.370 to
+0.421 V at 10 pA, and g from 0.682 to 1.285 V and OUT from 0.679 to
+1.146 V at 10 nA. At 1 nA both were flat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - 10
+     - The emitter loop is unstable at both ends of the range. A 10 fC
+       kick into PHOTO leaves 51 and 467 mV peak to peak on OUT 200 to
+       300 us later at 10 pA and 10 nA (tt), and the probe at the mirror
+       gate gives a negative margin at both. Every bench that signed the
+       receptor off was an operating point.
+     - blocker
+     - A loop bench at every decade on the extracted netlist, a ring
+       bench, and the binding rows ``receptor_stability`` (45 degrees)
+       and ``receptor_ring`` (1 mV). The loop is compensated with 5.5 pF
+       of MIM on PHOTO and a 0.68 pF nfet capacitor on g, the gain-stage
+       pair and load are made smaller, and its tail runs at 10 nA.
+     - ``loop`` and ``kick`` benches in ``signoff run`` at every corner:
+       least margin 60.8 degrees at ff_hot and ring at most 0.0051 mV
+       (``signoff run signoff/frontend.toml``, extracted). On the landed
+       receptor the same benches read no margin at 10 pA at tt, ss and ff
+       (a phase lead of +139 to +140 degrees at the crossing), -32.3
+       degrees at ff_hot, and rings of 433 to 446 mV
+       (``signoff sim``, extracted).
+   * - 11
+     - ngspice's default gmin of 1e-12 S across the reverse-biased
+       collector-base and MPE drain junctions feeds about 1 pA into the
+       base and the emitter, and holds OUT near 145 mV in the dark where
+       28 mV is right (tt, 10 ms).
+     - major
+     - Every deck of the receptor sets ``.option gmin=1e-15``.
+     - ``transfer``, ``kick`` and ``loop`` decks. The recovery bench is
+       not built yet (``rungm:bench_recovery``).
+
+4. Review of the stability change
+=================================
+
+The stability rows, the compensation and the sizing that follows were
+reviewed by hand calculation against the specification and the plan. The
+findings are listed below. The figures of their failing cases are those
+hand calculations; the covers name their own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - 13
+     - A plain peak-to-peak of OUT over a late window counts settling as
+       ringing. With 3 pF on PHOTO a 10 fC kick at 1 nA drifts 0.9 to
+       1.2 mV between 200 and 300 us and fails ``receptor_ring`` on a
+       receptor with 50 degrees of margin.
+     - blocker
+     - ``ring_mv`` is the peak-to-peak of the residual after fitting the
+       expected settling, an exponential with Iph held and a - b ln(t + c)
+       in the dark.
+     - ``tests/test_ring.py``: clean decays read under 0.1 mV, a sine on
+       top reads its own peak-to-peak within 10%, and a missing, garbled
+       or short record fails.
+   * - 14
+     - A loop model of poles alone misses the base zero at
+       Iph / (UT C_base), which carries most of the phase at 10 nA once
+       PHOTO is loaded, and reads 78 degrees where the bench gives -15.
+     - major
+     - The model keeps r_e in series with (beta + 1) C_base and is
+       compared with the bench in margin at 10 pA and 10 nA.
+     - ``rungm/loopmodel.py`` against the ``loop`` bench in the receptor
+       design notes: within 0.2 degrees at 10 nA and 3 to 4 degrees
+       optimistic at 10 pA (tt and ff_hot, schematic).
+       ``tests/test_loopmodel.py`` checks a crossing and margin by hand.
+   * - 15
+     - MOS and n-well capacitors give much less than their oxide value at
+       these nodes. A pfet capacitor on g sits at the subthreshold VSG of
+       MPE, an nfet capacitor on PHOTO is depleted at 10 nA, and 3 pF of
+       n-well adds about 0.5 nA of leakage at 85 C.
+     - major
+     - MIM on PHOTO and an nfet capacitor from g to VSS, whose gate sits
+       at 0.8 to 1.2 V. The sizing file refuses an nfet for CB.
+     - ``loop`` and ``kick`` benches on the extracted receptor; slope and
+       conformity at ff_hot in ``signoff run`` (238.9 mV/decade,
+       4.37 mV).
+   * - 17
+     - A schematic fall-back for the loop bench cannot sign off a row held
+       on the extracted receptor, and a few fF on the emitter move the
+       10 pA margin by several degrees.
+     - minor
+     - The loop bench edits the extracted netlist, moving the gates of
+       MPE and MPA onto a probe net, and a failed edit fails the bench.
+     - ``tests/test_loop.py`` (the edit finds exactly the two gates and
+       fails on a missing net, a missing gate, a third gate and a
+       garbled device). Extraction moved the 10 pA margin by 8 to 13
+       degrees here.

@@ -18,7 +18,8 @@ BENCHES = ["transfer", "kick", "loop"]
 
 def sizing_context(root):
     sizing = render.load_sizing(Path(root) / "sizing" / "receptor.toml")
-    return {"fet_sizes": sizing["fet"], "pnp": sizing["pnp"], "ibias_na": sizing["ibias_na"]}
+    return {"fet_sizes": sizing["fet"], "pnp": sizing["pnp"], "ibias_na": sizing["ibias_na"],
+            "caps": sizing.get("cap", {})}
 
 
 def netlist(root, build):

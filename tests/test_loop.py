@@ -364,3 +364,33 @@ def write_header(folder):
     path = Path(folder) / "header.spice"
     path.write_text(corners.header("tt"))
     return path
+
+
+# ------------------------------------------------------------------
+# The command under signoff
+# ------------------------------------------------------------------
+def test_command_needs_the_signoff_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert loop.main([]) == 1
+    assert "SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR not set" in capsys.readouterr().err
+
+
+def test_failed_edit_fails_the_command(rendered, tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.replace("X4 OUT g VDD", "X4 OUT d1 VDD"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert loop.main(["--deck", str(rendered / "benches" / "loop.sp")]) == 1
+    captured = capsys.readouterr()
+    assert "drives OUT" in captured.err
+    assert "pm_min_deg" not in captured.out
+
+
+def test_missing_netlist_fails_the_command(rendered, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "nothing.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert loop.main(["--deck", str(rendered / "benches" / "loop.sp")]) == 1
+    assert "netlist not found" in capsys.readouterr().err

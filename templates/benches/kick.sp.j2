@@ -60,6 +60,17 @@ tran 0.2u 300u 200u 0.2u
 wrdata kick_dark.dat v(out)
 alter @IDARK[pulse] = [ {{ quiet }} ]
 
+* recovery from 1 nA to dark: time for OUT to fall by 100 mV
+alter IPH dc = 1n
+alter @IDARK[pulse] = [ 0 1n 20u 10n 10n 1 1 ]
+tran 0.5u 5m 0 10u
+meas tran start find v(out) at=19u
+let level = start - 0.1
+meas tran fall when v(out)=level fall=1
+let recovery = 1e6 * (fall - 20u)
+echo "recovery_1n_us = $&recovery"
+alter @IDARK[pulse] = [ {{ quiet }} ]
+
 * Buffer case: 1 fC onto OUT at 1 us, as the gate charge of a buffer
 * enabled for a readout, and what is left after the readout settling
 * window of 1.5 us.

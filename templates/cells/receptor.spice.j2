@@ -7,6 +7,17 @@
 {%- set dev = fet_sizes[name] %}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.type }}_01v8 W={{ dev.w }} L={{ dev.l }}
 {%- endmacro %}
+{%- macro capacitor(name, top) %}
+{%- set cap = caps[name] %}
+{%- for index in range(cap.count) %}
+{%- if cap.type == "mim" %}
+X{{ name }}{{ index }} {{ top }} VSS sky130_fd_pr__cap_mim_m3_1 W={{ cap.w }} L={{ cap.l }}
+{%- else %}
+X{{ name }}{{ index }} VSS {{ top }} VSS VSS sky130_fd_pr__nfet_01v8 W={{ cap.w }} L={{ cap.l }}
+{%- endif %}
+{%- endfor %}
+{%- endmacro %}
+{%- set caps = caps | default({}) %}
 
 .subckt receptor VDD VSS OUT PHOTO IBIAS
 
@@ -32,5 +43,15 @@ XQ1 VSS PHOTO e {{ pnp.Q1 }}
 {{- fet("MPR", "vref", "vref", "VDD", "VDD") }}
 {{- fet("MNR", "vref", "IBIAS", "VSS", "VSS") }}
 {{- fet("MBD", "IBIAS", "IBIAS", "VSS", "VSS") }}
+{%- if "CB" in caps %}
+
+* base capacitance
+{{- capacitor("CB", "PHOTO") }}
+{%- endif %}
+{%- if "CG" in caps %}
+
+* mirror-gate capacitance
+{{- capacitor("CG", "g") }}
+{%- endif %}
 
 .ends receptor

@@ -11,6 +11,9 @@
 {{ "%-15s"|format("set size(" ~ name ~ ")") }} [list {{ dev.type }} {{ dev.w }} {{ dev.l }}]
 {%- endfor %}
 set pnp_device {{ pnp.Q1 }}
+{%- for name, cap in (caps | default({})).items() %}
+{{ "%-19s"|format("set capacitor(" ~ name ~ ")") }} [list {{ cap.type }} {{ cap.w }} {{ cap.l }} {{ cap.count }}]
+{%- endfor %}
 
 # ------------------------------------------------------------------
 # Rules of the layout
@@ -27,7 +30,17 @@ set ring_margin 0.265
 set track_pitch  0.55
 set track_clear  0.45
 set stub_width   0.26
+set stub_pitch   0.42
 set rail_width   0.40
+
+# MIM units: bottom plate beyond the top plate, gap between bottom
+# plates in a column (capm.2a), space between columns (capm.2b), and
+# clearance from a via tap's centre to a top plate (capm.11)
+set mim_margin   0.20
+set mim_gap      0.50
+set column_space 1.20
+set mim_clear    1.70
+set spine_width  1.00
 
 # ------------------------------------------------------------------
 # Drawing helpers
@@ -53,6 +66,18 @@ proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.25
+    square metal3 $x $y 0.25
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.25
+    square via3 $x $y 0.16
 }
 
 proc mcon {x y} {
@@ -98,11 +123,10 @@ proc height_of {name} {
 # gates face the routing channel and the rings meet the rails.
 # Each fet is made on a spot of its own: gencell renames the use it
 # finds under the box, which may be an earlier fet of the same size.
-proc fet {name spot} {
+proc fet {name x y} {
     global size
     lassign $size($name) kind width length
-    set x [expr {$spot * 20}]
-    box values ${x}um -100um ${x}um -100um
+    box values ${x}um ${y}um ${x}um ${y}um
     if {$kind eq "nfet"} {
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 X$name w $width l $length nf 1 \
             guard 1 topc 1 botc 0 viagb 100 full_metal 1
@@ -112,15 +136,16 @@ proc fet {name spot} {
     }
 }
 
+proc mirror {name} {
+    select cell X$name
+    sideways
+}
+
 # Terminal geometry of a placed fet; mirrored fets have the drain on
 # the right.
 proc terminals {name {mirrored 0}} {
     global size gate_contact ring_margin geometry
     lassign $size($name) kind width length
-    if {$mirrored} {
-        select cell X$name
-        sideways
-    }
     lassign [bbox_of X$name] left bottom right top
     set centre_x [expr {($left + $right) / 2.0}]
     set centre_y [expr {($bottom + $top) / 2.0}]
@@ -163,14 +188,25 @@ proc source_to_ring {name} {
     rect locali $source [expr {$y - 0.17}] $ring [expr {$y + 0.17}]
 }
 
-# Gate tied to drain in metal 1, beside the gate contact.
+# Drain likewise, on an nfet used as a capacitor
+proc drain_to_ring {name} {
+    set drain [geo $name drain]
+    if {[geo $name side] > 0} { set ring [geo $name ring_left] } else { set ring [geo $name ring_right] }
+    set y [geo $name y]
+    rect locali $drain [expr {$y - 0.17}] $ring [expr {$y + 0.17}]
+}
+
+# Gate tied to drain in metal 1, beside the gate contact.  Metal on a
+# drain or source starts on the channel centre line, where the straps
+# between fets run: started 0.3 inside the diffusion edge it leaves a
+# notch under 0.14 against a strap on any fet narrower than 1.2.
 proc diode {name} {
     set outward [expr {-[geo $name side]}]
     set half    [expr {[geo $name length] / 2.0}]
     set outer   [expr {[geo $name drain] + $outward * 0.115}]
     set inner   [expr {[geo $name x] + $outward * ($half - 0.28)}]
     set toward  [geo $name toward]
-    rect metal1 $outer [expr {[geo $name edge_y] - $toward * 0.3}] $inner [expr {[geo $name gate_y] + $toward * 0.115}]
+    rect metal1 $outer [geo $name y] $inner [expr {[geo $name gate_y] + $toward * 0.115}]
 }
 
 # ------------------------------------------------------------------
@@ -178,26 +214,58 @@ proc diode {name} {
 # ------------------------------------------------------------------
 # Stubs leave each fet on metal 1 toward the channel; tracks run
 # along it on metal 2.  Drain and source stubs step out from the
-# contact strip to clear the gate contact.
+# contact strip to clear the gate contact, and start on the channel
+# centre line like the diode strap.
+proc stub_x {name terminal} {
+    if {$terminal eq "g"} {
+        return [geo $name x]
+    }
+    set strip   [geo $name [expr {$terminal eq "d" ? "drain" : "source"}]]
+    set outward [expr {$strip > [geo $name x] ? 1 : -1}]
+    return [expr {[geo $name x] + $outward * ([geo $name length] / 2.0 + 0.27)}]
+}
+
 proc stub {name terminal net} {
     global track_y stub_width tracks
     set y      $track_y($net)
     set toward [geo $name toward]
     set end    [expr {$y + $toward * 0.18}]
+    set x      [stub_x $name $terminal]
     if {$terminal eq "g"} {
-        set x [geo $name x]
-        set half [expr {$stub_width / 2.0}]
-        rect metal1 [expr {$x - $half}] [geo $name gate_y] [expr {$x + $half}] $end
+        set half  [expr {$stub_width / 2.0}]
+        set start [geo $name gate_y]
     } else {
-        set strip [geo $name [expr {$terminal eq "d" ? "drain" : "source"}]]
-        set outward [expr {$strip > [geo $name x] ? 1 : -1}]
-        set inner [expr {[geo $name x] + $outward * ([geo $name length] / 2.0 + 0.13)}]
-        set outer [expr {$inner + $outward * 0.28}]
-        set x [expr {($inner + $outer) / 2.0}]
-        rect metal1 $inner [expr {[geo $name edge_y] - $toward * 0.3}] $outer $end
+        set half  0.14
+        set start [geo $name y]
     }
+    rect metal1 [expr {$x - $half}] $start [expr {$x + $half}] $end
     via1 $x $y
     lappend tracks($net) $x
+}
+
+# An nfet stub rises past the tracks below its own and a pfet stub
+# drops past those above, so the two meet unless the nfet stub's
+# track is the lower.  Returns how far east a group of pfets must
+# move to keep such stubs a stub pitch apart.
+proc clash {group} {
+    global channel track_y stub_pitch size
+    set shift 0
+    foreach {name terminal net} $channel {
+        if {![dict exists $group $name]} {
+            continue
+        }
+        set x [stub_x $name $terminal]
+        foreach {other other_terminal other_net} $channel {
+            if {[lindex $size($other) 0] ne "nfet" || $track_y($other_net) < $track_y($net)} {
+                continue
+            }
+            set other_x [stub_x $other $other_terminal]
+            if {abs($x - $other_x) < $stub_pitch} {
+                set shift [expr {max($shift, $other_x + $stub_pitch - $x)}]
+            }
+        }
+    }
+    return [expr {ceil($shift / 0.005 - 1e-6) * 0.005}]
 }
 
 proc track {net {extra {}}} {
@@ -222,10 +290,29 @@ select top cell
 
 set spot 0
 foreach name {MPE MPA ML1 ML2 MPR MD1 MD2 MT MNR MBD MN2 MN1} {
-    fet $name [incr spot]
+    fet $name [expr {[incr spot] * 20}] -100
 }
 box values 0um -100um 0um -100um
 magic::gencell sky130::$pnp_device XQ1
+
+# Capacitor units, one row of spots for each entry
+foreach {name row} {CB -200 CG -300} {
+    if {![info exists capacitor($name)]} {
+        continue
+    }
+    lassign $capacitor($name) kind width length count
+    set pitch [expr {max($width, $length) + 10}]
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {$index * $pitch}]
+        if {$kind eq "mim"} {
+            box values ${x}um ${row}um ${x}um ${row}um
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 X$name$index w $width l $length
+        } else {
+            set size($name$index) [list nfet $width $length]
+            fet $name$index $x $row
+        }
+    }
+}
 
 # ------------------------------------------------------------------
 # Photo transistor block
@@ -243,14 +330,34 @@ set block_size   [expr {$pnp_size + 2 * $block_inset}]
 # Rows
 # ------------------------------------------------------------------
 set row_x $block_size
-set nfet_row {MD1 0 MD2 1 MT 0 MNR 0 MBD 0}
-set pfet_row {MPE 0 MPA 0 ML1 0 ML2 1 MPR 0}
+set nfet_row    {MD1 0 MD2 1 MT 0 MNR 0 MBD 0}
+set pfet_row    [list {MPE 0 MPA 0} {ML1 0 ML2 1} {MPR 0}]
 set track_order {IBIAS tail d1 vref g e OUT}
+
+set channel {
+    MPE d e     MPE g g
+    MPA d OUT   MPA g g
+    ML1 d d1    ML1 g d1
+    ML2 d g     ML2 g d1
+    MPR d vref  MPR g vref
+    MD1 d d1    MD1 g e     MD1 s tail
+    MD2 d g     MD2 g vref
+    MT  d tail  MT  g IBIAS
+    MNR d vref  MNR g IBIAS
+    MBD d IBIAS MBD g IBIAS
+}
+
+foreach {name mirrored} [concat $nfet_row [join $pfet_row]] {
+    if {$mirrored} {
+        mirror $name
+    }
+}
 
 set x $row_x
 set nfet_top 0
 foreach {name mirrored} $nfet_row {
     place X$name $x 0
+    terminals $name $mirrored
     set x [expr {$x + [width_of X$name]}]
     set nfet_top [expr {max($nfet_top, [height_of X$name])}]
 }
@@ -263,25 +370,42 @@ foreach net $track_order {
 }
 set pfet_bottom [expr {$y - $track_pitch + $track_clear}]
 
+set pfet_height 0
+foreach {name mirrored} [join $pfet_row] {
+    set pfet_height [expr {max($pfet_height, [height_of X$name])}]
+}
 set stack_height [height_of XMN2]
-set pfet_height  [height_of XMPE]
 set pfet_bottom  [expr {max($pfet_bottom, $stack_height - $pfet_height)}]
+set pfet_top     [expr {$pfet_bottom + $pfet_height}]
 
+# pfets hang from the VDD rail, so that a short one still has its
+# ring on it.  Each group slides east until its stubs clear those of
+# the nfets, a matched pair as one.
 set x $row_x
-foreach {name mirrored} $pfet_row {
-    place X$name $x $pfet_bottom
-    set x [expr {$x + [width_of X$name]}]
+foreach group $pfet_row {
+    set shift 0
+    while 1 {
+        set left [expr {$x + $shift}]
+        foreach {name mirrored} $group {
+            place X$name $left [expr {$pfet_top - [height_of X$name]}]
+            terminals $name $mirrored
+            set left [expr {$left + [width_of X$name]}]
+        }
+        set more [clash $group]
+        if {$more <= 0} {
+            break
+        }
+        set shift [expr {$shift + $more}]
+    }
+    set x $left
 }
 set pfet_end $x
-set pfet_top [expr {$pfet_bottom + $pfet_height}]
 
 set stack_x [expr {max($nfet_end, $pfet_end) + 0.6}]
 place XMN2 $stack_x 0
 place XMN1 [expr {$stack_x + [width_of XMN2]}] 0
-
-foreach {name mirrored} [concat $nfet_row $pfet_row {MN2 0 MN1 0}] {
-    terminals $name $mirrored
-}
+terminals MN2
+terminals MN1
 
 # Rails on the guard ring lines
 set vss_y $ring_margin
@@ -374,6 +498,94 @@ rect metal2 [expr {$pnp_centre_x - 0.15}] $track_y(e) [expr {$pnp_centre_x + 0.1
 rect metal1 [expr {$pnp_centre_x - 0.2}] $vss_y [expr {$pnp_centre_x + 0.2}] [expr {$p_bottom + $p_mid}]
 
 # ------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------
+# MIM units of one entry stack in a column.  The generator brings each
+# bottom plate up to metal 4 along the unit's east side, where a strap
+# across a row of top plates would short to it, so the bottom plates
+# join on metal 3 across the gaps and the top plates on a metal 4 spine.
+proc mim_column {name left bottom} {
+    global capacitor mim_margin mim_gap
+    lassign $capacitor($name) kind width length count
+    set y $bottom
+    set centres {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index > 0} {
+            rect metal3 $left [expr {$y - $mim_gap}] [expr {$left + [width_of X$name$index]}] $y
+        }
+        place X$name$index $left $y
+        lappend centres [expr {$y + $mim_margin + $length / 2.0}]
+        set y [expr {$y + [height_of X$name$index] + $mim_gap}]
+    }
+    return [list [expr {$left + $mim_margin + $width / 2.0}] $centres]
+}
+
+# Spine through the top plates, with a jog on metal 4 to the tap.
+proc spine {column tap_x tap_y} {
+    global spine_width
+    lassign $column x centres
+    set half [expr {$spine_width / 2.0}]
+    set low  [expr {min($tap_y, [lindex $centres 0])}]
+    set high [expr {max($tap_y, [lindex $centres end])}]
+    rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    rect metal4 [expr {min($x, $tap_x) - 0.25}] [expr {$tap_y - 0.25}] [expr {max($x, $tap_x) + 0.25}] [expr {$tap_y + 0.25}]
+}
+
+set east_x    [expr {$stack_x + [width_of XMN2] + [width_of XMN1]}]
+set vss_right [expr {[geo MN1 ring_right] + 0.145}]
+
+# Base capacitance in a column above the pnp block.  Its bottom plates
+# take VSS from the p+ ring, its top plates PHOTO from the base strip.
+set column_right 0
+if {[info exists capacitor(CB)]} {
+    set photo_y [expr {$block_top - 0.35}]
+    set column [mim_column CB 0 [expr {$photo_y + $mim_clear - $mim_margin}]]
+    set column_right [width_of XCB0]
+    via2 $pnp_centre_x $photo_y
+    via3 $pnp_centre_x $photo_y
+    spine $column $pnp_centre_x $photo_y
+
+    set tie_x [expr {$p_left + $p_mid + 1.0}]
+    set tie_y [expr {$p_top - $p_mid}]
+    via1 $tie_x $tie_y
+    via2 $tie_x $tie_y
+    lassign [bbox_of XCB0] left bottom
+    rect metal3 [expr {$tie_x - 0.25}] $tie_y [expr {$tie_x + 0.25}] [expr {$bottom + $mim_margin / 2.0}]
+}
+
+# Mirror-gate capacitance east of the stack, on the g track and the
+# VSS rail.
+if {[info exists capacitor(CG)]} {
+    lassign $capacitor(CG) kind width length count
+    if {$kind eq "mim"} {
+        set tap_x [expr {$east_x + 0.25}]
+        set left  [expr {max($tap_x + $mim_clear - $mim_margin, $column_right + $column_space)}]
+        set column [mim_column CG $left 0]
+        via2 $tap_x $track_y(g)
+        via3 $tap_x $track_y(g)
+        lappend tracks(g) $tap_x
+        spine $column $tap_x $track_y(g)
+
+        # VSS tap in the first unit's bottom-plate contact end
+        set tie_x [expr {$left + $mim_margin + $width + 0.6}]
+        via1 $tie_x $vss_y
+        via2 $tie_x $vss_y
+        set vss_right [expr {$tie_x + 0.2}]
+    } else {
+        set x [expr {max($east_x, $column_right)}]
+        for {set index 0} {$index < $count} {incr index} {
+            place XCG$index $x 0
+            set x [expr {$x + [width_of XCG$index]}]
+            terminals CG$index
+            source_to_ring CG$index
+            drain_to_ring CG$index
+            stub CG$index g g
+        }
+        set vss_right [expr {[geo CG[expr {$count - 1}] ring_right] + 0.145}]
+    }
+}
+
+# ------------------------------------------------------------------
 # Local wiring
 # ------------------------------------------------------------------
 foreach name {MPE MPA ML1 ML2 MPR MT MNR MBD MN1} {
@@ -393,18 +605,7 @@ rect metal1 [expr {[geo MN2 source] - 0.115}] [expr {$y - 0.15}] [expr {[geo MN1
 # ------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------
-foreach {name terminal net} {
-    MPE d e     MPE g g
-    MPA d OUT   MPA g g
-    ML1 d d1    ML1 g d1
-    ML2 d g     ML2 g d1
-    MPR d vref  MPR g vref
-    MD1 d d1    MD1 g e     MD1 s tail
-    MD2 d g     MD2 g vref
-    MT  d tail  MT  g IBIAS
-    MNR d vref  MNR g IBIAS
-    MBD d IBIAS MBD g IBIAS
-} {
+foreach {name terminal net} $channel {
     stub $name $terminal $net
 }
 
@@ -420,8 +621,7 @@ set span(OUT) [track OUT [list [geo MN2 drain]]]
 # Rails
 # ------------------------------------------------------------------
 set half [expr {$rail_width / 2.0}]
-set stack_right [geo MN1 ring_right]
-rect metal1 [expr {$pnp_centre_x - 0.2}] [expr {$vss_y - $half}] [expr {$stack_right + 0.145}] [expr {$vss_y + $half}]
+rect metal1 [expr {$pnp_centre_x - 0.2}] [expr {$vss_y - $half}] $vss_right [expr {$vss_y + $half}]
 rect metal1 [expr {$nring_width / 2.0 - 0.145}] [expr {$vdd_y - $half}] [expr {$pfet_end - $ring_margin + 0.145}] [expr {$vdd_y + $half}]
 
 # ------------------------------------------------------------------

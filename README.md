@@ -9,7 +9,10 @@ at every corner.
 The first block is a logarithmic photoreceptor: a substrate pnp_05v5 whose
 emitter is held by a differential gain stage on a pfet mirror, with the
 mirrored current turned into a logarithmic voltage by a two-nfet
-subthreshold stack. It is sized by hand in `sizing/receptor.toml`.
+subthreshold stack. It is sized by hand in `sizing/receptor.toml`, and
+its emitter loop is compensated by MIM capacitance on the base and an
+nfet capacitor on the mirror gate. `doc/receptor.rst` gives the loop
+analysis and the sign-off figures.
 
 ## 1. Commands
 
@@ -52,6 +55,6 @@ needs a stand-in.
 | `templates/` | Jinja2 templates of cells, benches and layout scripts |
 | `signoff/`   | sign-off configuration, the locked specification and the pending list |
 | `tests/`     | pytest, with own inputs in `cases/` and fault patches in `faults/` |
-| `doc/`       | the design review table |
+| `doc/`       | the design review table and the receptor's design notes |
 
 Everything under `build/` is generated and never committed.
