@@ -10,7 +10,7 @@ from pathlib import Path
 
 import jinja2
 
-from rungm import render
+from rungm import loop, render
 
 CELLS   = ["receptor"]
 BENCHES = ["transfer", "kick", "loop"]
@@ -24,6 +24,8 @@ def sizing_context(root):
 
 def netlist(root, build):
     context = sizing_context(root)
+    context["loop_sweep"] = loop.SWEEP
+    context["loop_decades"] = loop.DECADES
     written = []
     for cell in CELLS:
         written.append(render.render(f"cells/{cell}.spice.j2", build / "cells" / f"{cell}.spice", root, **context))

@@ -23,10 +23,9 @@ MIRROR_DRAINS = ("e", "OUT")
 # photocurrent decades, figure suffix and current in A
 DECADES = [("10p", 1e-11), ("100p", 1e-10), ("1n", 1e-9), ("10n", 1e-8)]
 
-# AC sweep
-START_HZ      = 1e-3
-STOP_HZ       = 1e9
+# AC sweep, rendered into the loop deck
 PER_DECADE    = 40
+SWEEP         = f"dec {PER_DECADE} 1m 1g"
 
 # Larger steps between adjacent points leave the unwrapped phase
 # undecided, so the sweep is too coarse for the loop.
@@ -230,7 +229,6 @@ def margin(frequency, gain):
                         "the loop gain is not minimum-phase and no margin is read")
     return {
         "dc_db": 20 * math.log10(magnitude[0]),
-        "dc_phase_deg": phase[0],
         "ugf_hz": crossing_hz,
         "pm_deg": 180.0 + crossing_phase,
     }

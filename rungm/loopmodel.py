@@ -8,17 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from rungm import corners, loop, spice
+from rungm import corners, loop, render, spice
 
 PNP   = "q.xdut.xq1.qsky130_fd_pr__pnp_05v5_{size}"
 FET   = "m.xdut.x{name}.msky130_fd_pr__{kind}_01v8"
 MIM   = "c.xdut.x{name}.c1"
 
 FREQUENCY = np.logspace(-3, 9, 12 * loop.PER_DECADE + 1)
-
-
-class ModelError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------
@@ -124,7 +120,6 @@ def predict(cell_text, sizing, corner, current, folder, ibias_na):
 
 
 def main(argv=None):
-    from rungm import render
     parser = argparse.ArgumentParser(prog="python3 -m rungm.loopmodel")
     parser.add_argument("--cell", default="build/cells/receptor.spice")
     parser.add_argument("--sizing", default="sizing/receptor.toml")
@@ -140,7 +135,7 @@ def main(argv=None):
             element, figure, zero = predict(cell_text, sizing, arguments.corner, current, folder, sizing["ibias_na"])
             print(f"{arguments.corner} {current:g} A: ugf {figure['ugf_hz']:.4g} Hz, pm {figure['pm_deg']:.1f} deg, "
                   f"base zero {zero:.4g} Hz, " + ", ".join(f"{key} {value:.4g}" for key, value in element.items()))
-    except (ModelError, loop.LoopError, spice.SpiceError, corners.CornerError, render.SizingError, OSError) as error:
+    except (loop.LoopError, spice.SpiceError, corners.CornerError, render.SizingError, OSError) as error:
         print(f"loopmodel: {error}", file=sys.stderr)
         return 1
     return 0

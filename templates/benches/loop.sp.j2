@@ -21,17 +21,17 @@ IPROBE 0      gdrive  dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-{%- for suffix, current in [("10p", "1e-11"), ("100p", "1e-10"), ("1n", "1e-9"), ("10n", "1e-8")] %}
+{%- for suffix, current in loop_decades %}
 
 * photocurrent {{ suffix }}A
-alter IPH dc = {{ current }}
+alter IPH dc = {{ '%g' % current }}
 alter @VPROBE[acmag] = 1
 alter @IPROBE[acmag] = 0
-ac dec 40 1m 1g
+ac {{ loop_sweep }}
 wrdata loop_{{ suffix }}_v.dat v(gdrive) v(gload) i(VPROBE)
 alter @VPROBE[acmag] = 0
 alter @IPROBE[acmag] = 1
-ac dec 40 1m 1g
+ac {{ loop_sweep }}
 wrdata loop_{{ suffix }}_i.dat v(gdrive) v(gload) i(VPROBE)
 {%- endfor %}
 .endc
