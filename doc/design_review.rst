@@ -227,7 +227,7 @@ gmin 1e-15, with Iph held and 10 fC put into PHOTO at 20 us. From 200 to
 =================================
 
 The stability rows, the compensation and the sizing that follows were
-checked by hand calculation against the specification and the plan. The
+reviewed by hand calculation against the specification and the plan. The
 findings are listed below. The figures of their failing cases are those
 hand calculations; the covers name their own runs.
 
