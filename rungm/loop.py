@@ -5,13 +5,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rungm import corners
+from rungm import corners, spice
 
 # probe placement
 CELL          = "receptor"
@@ -268,19 +267,11 @@ def run(template_path, header_path, netlist_path, folder):
     data_names = [f"loop_{suffix}_{kind}.dat" for suffix, _ in DECADES for kind in ("v", "i")]
     for name in data_names:
         (folder / name).unlink(missing_ok=True)
-    deck_path = folder / "loop.sp"
-    deck_path.write_text(deck(template, Path(header_path).resolve(), edited_path.resolve(), data_names))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    log = folder / "loop.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if re.search(r"^\s*error|simulation\(s\) aborted|singular matrix|timestep too small|no such vector", line, re.I):
-            raise LoopError(f"ngspice: {line.strip()} (see {log})")
+    text = deck(template, Path(header_path).resolve(), edited_path.resolve(), data_names)
+    try:
+        spice.run(text, folder, [])
+    except spice.SpiceError as error:
+        raise LoopError(str(error)) from None
     return figures(folder)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rungm import cli, loop
+from rungm import cli, loop, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -348,11 +348,7 @@ def test_second_break_point_agrees(rendered, tmp_path):
     deck = deck.replace(".include ../cells/receptor.spice",
                         f".include {tmp_path / 'header.spice'}\n.include {input_break}")
     folder = tmp_path / "input"
-    folder.mkdir()
-    (folder / "loop.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    import subprocess
-    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, check=True, capture_output=True)
+    spice.run(deck, folder, [])
     at_input = loop.figures(folder)
     for suffix in ("10p", "100p", "1n", "10n"):
         assert at_input[f"pm_{suffix}_deg"] == pytest.approx(at_gate[f"pm_{suffix}_deg"], abs=3.0)

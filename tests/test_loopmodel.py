@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rungm import cli, loop, loopmodel, render
+from rungm import cli, loop, loopmodel, render, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -78,23 +78,25 @@ def test_elements_from_an_operating_point():
     assert element["c_emitter"] == pytest.approx(7e-15)
 
 
-def test_missing_vector_fails(tmp_path):
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    project = tmp_path_factory.mktemp("project")
     for folder in ("templates", "sizing"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    cli.netlist(tmp_path, tmp_path / "build")
-    sizing = render.load_sizing(tmp_path / "sizing" / "receptor.toml")
-    cell = (tmp_path / "build" / "cells" / "receptor.spice").read_text()
+        shutil.copytree(ROOT / folder, project / folder)
+    cli.netlist(project, project / "build")
+    sizing = render.load_sizing(project / "sizing" / "receptor.toml")
+    return sizing, (project / "build" / "cells" / "receptor.spice").read_text()
+
+
+def test_missing_vector_fails(schematic, tmp_path):
+    sizing, cell = schematic
     broken = cell.replace("XMD1 ", "XMDX ")
-    with pytest.raises(Exception, match="md1"):
+    with pytest.raises(spice.SpiceError, match="md1"):
         loopmodel.operating_point(broken, sizing, "tt", 1e-9, tmp_path / "op", sizing["ibias_na"])
 
 
-def test_model_runs_on_the_schematic(tmp_path):
-    for folder in ("templates", "sizing"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    cli.netlist(tmp_path, tmp_path / "build")
-    sizing = render.load_sizing(tmp_path / "sizing" / "receptor.toml")
-    cell = (tmp_path / "build" / "cells" / "receptor.spice").read_text()
+def test_model_runs_on_the_schematic(schematic, tmp_path):
+    sizing, cell = schematic
     element, figure, zero = loopmodel.predict(cell, sizing, "tt", 1e-8, tmp_path / "op", sizing["ibias_na"])
     assert 5 < element["beta"] < 30
     assert np.isfinite(figure["pm_deg"])
