@@ -9,9 +9,9 @@ CONFIG   = signoff/frontend.toml
 timed = t0=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s"; exit $$status
 
-.PHONY: all setup netlist layout signoff test pytest clean
+.PHONY: all setup netlist layout tables plots check-stack signoff test pytest clean
 
-all: signoff
+all: check-stack signoff
 
 setup: build/.setup
 
@@ -25,13 +25,28 @@ netlist: setup
 layout: setup
 	@$(call timed,layout,$(RUNGM) layout)
 
-signoff: netlist layout
+# tables are remade when the sweeps or the model headers change
+TABLES = build/tables/.done
+
+$(TABLES): build/.setup rungm/tables.py rungm/corners.py rungm/spice.py
+	@$(call timed,tables,$(RUNGM) tables)
+	@touch $@
+
+tables: $(TABLES)
+
+plots: setup
+	@$(call timed,plots,$(RUNGM) tables --plot)
+
+check-stack: $(TABLES)
+	@$(call timed,check-stack,$(RUNGM) stack --check)
+
+signoff: netlist layout $(TABLES)
 	@$(call timed,signoff,signoff run $(CONFIG))
 
 pytest: setup
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
-test: pytest signoff
+test: pytest check-stack signoff
 
 clean:
 	rm -rf build

@@ -98,14 +98,27 @@ to a later part is marked as not built, with the pending row that holds it.
        the probe by 8 mV/decade near the top of the window.
      - major
      - Tables at the four sign-off corners, with a temperature column.
-     - The slope row at ff_hot on the extracted receptor is built. The
-       tables are not built yet (``rungm:tables``).
+     - ``rungm tables`` at the four corners with a temperature column,
+       and its pytest tests. The slope row at ff_hot on the extracted
+       receptor is built. The stack model reads the ff_hot tables and
+       ``rungm stack --check`` in ``make test`` holds it within 2% of V2
+       there. A sizing that reads the ff_hot pnp table is not built yet
+       (``rungm:receptor_sizing``).
    * - 9
      - kT/C noise with 1 pF sampling capacitors is about a third of the
        1 mV settling band.
      - minor
      - Cs stays at 1 pF or more, and the datasheet gives the noise.
      - Datasheet noise figure. Not built yet (``rungm:datasheet``).
+
+The review also agreed that dropping body effect from the stack model
+moves the predicted alpha by only 10 to 15%, inside the 20% agreement.
+The fault ``stack_no_body_effect`` is therefore caught by
+``rungm stack --check``, which holds V2 within 2% at three currents and
+every corner, and is a command fault in ``signoff run``. An agreement on
+alpha alone would not catch it. The model moves V2 by -10 to -13% under
+the fault, and its slope by about 9% (rungm device tables and stack
+model, section 4).
 
 2. Cases of the second review
 =============================

@@ -6,11 +6,12 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import jinja2
 
-from rungm import loop, render
+from rungm import corners, loop, render, spice, stack, tables
 
 CELLS   = ["receptor"]
 BENCHES = ["transfer", "kick", "loop"]
@@ -73,25 +74,89 @@ def layout(root, build):
     return written
 
 
+def build_tables(root, build, corner_names, plot):
+    start = time.monotonic()
+    seconds = tables.build(build / "tables", build / "tables" / "run", corner_names)
+    for corner, spent in seconds.items():
+        print(f"rungm: tables at {corner} in {spent:.1f} s")
+    print(f"rungm: tables of {', '.join(seconds)} in {time.monotonic() - start:.1f} s")
+    written = [path for corner in seconds for path in (tables.fet_path(build / "tables", corner),
+                                                      tables.pnp_path(build / "tables", corner))]
+    if plot:
+        from rungm import plots
+        table = tables.Tables(build / "tables", corner_names)
+        lower, upper = stack.sizes(render.load_sizing(root / "sizing" / "receptor.toml"))
+        lines = stack.device_lines(receptor_netlist(root, build).read_text())
+        simulated = {corner: stack.simulate(corner, lines, build / "stack" / "curve" / corner) for corner in corner_names}
+        written += plots.write(table, lower, upper, simulated, build / "plots")
+    return written
+
+
+def receptor_netlist(root, build):
+    return render.render("cells/receptor.spice.j2", build / "stack" / "receptor.spice", root, **sizing_context(root))
+
+
+def stack_model(root, build, corner_names, run_check):
+    sizing = render.load_sizing(root / "sizing" / "receptor.toml")
+    lower, upper = stack.sizes(sizing)
+    table = tables.Tables(build / "tables", corner_names)
+    print(f"rungm: stack of {stack.LOWER} {lower[0]:g}/{lower[1]:g} and {stack.UPPER} {upper[0]:g}/{upper[1]:g} um")
+    print(f"{'corner':<8}{'current':>9}{'V1':>9}{'V2':>9}{'V2/V1':>8}")
+    for corner in corner_names:
+        rows = stack.curve(table, corner, lower, upper)
+        for row in rows:
+            print(f"{corner:<8}{stack.current_text(row['current']):>9}{row['v1']:>9.4f}{row['v2']:>9.4f}"
+                  f"{row['v2'] / row['v1']:>8.3f}")
+        low, high = (stack.current_text(current) for current in stack.SLOPE_RANGE)
+        lower_slope, upper_slope = (1000 * stack.slope_per_decade(rows, key) for key in ("v1", "v2"))
+        print(f"{corner:<8}slope from {low} to {high}: V2 {upper_slope:.1f} mV/decade, "
+              f"V1 {lower_slope:.1f} (twice V1 would give {2 * lower_slope:.1f})")
+    if not run_check:
+        return True
+
+    netlist = receptor_netlist(root, build).read_text()
+    (judged, worst), _ = stack.check(table, sizing, netlist, build / "stack" / "check", corner_names)
+    for line in stack.report(judged, worst):
+        print(line)
+    passed = not any(row["fails"] for row in judged)
+    print(f"stack: {'PASS' if passed else 'FAIL'}")
+    return passed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rungm")
     parser.add_argument("--root", default=".", help="project root")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist", help="render cell netlists and benches")
     commands.add_parser("layout", help="render layout scripts and run Magic")
+    table_command = commands.add_parser("tables", help="device tables at every sign-off corner")
+    table_command.add_argument("--corner", action="append", help="one corner (repeatable); default all")
+    table_command.add_argument("--plot", action="store_true", help="also write plots into build/plots")
+    stack_command = commands.add_parser("stack", help="feedback-stack model with body effect")
+    stack_command.add_argument("--corner", action="append", help="one corner (repeatable); default all")
+    stack_command.add_argument("--check", action="store_true", help="compare V2 with ngspice at three currents")
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root).resolve()
     build = root / "build"
+    corner_names = getattr(arguments, "corner", None) or list(corners.CORNERS)
     try:
+        for corner in corner_names:
+            if corner not in corners.CORNERS:
+                raise RuntimeError(f"unknown corner '{corner}', expected one of {', '.join(corners.CORNERS)}")
         if arguments.command == "netlist":
             written = netlist(root, build)
-        else:
+        elif arguments.command == "layout":
             written = layout(root, build)
+        elif arguments.command == "tables":
+            written = build_tables(root, build, corner_names, arguments.plot)
+        else:
+            return 0 if stack_model(root, build, corner_names, arguments.check) else 1
     except jinja2.TemplateError as error:
         print(f"rungm: template error: {error}", file=sys.stderr)
         return 1
-    except (render.SizingError, RuntimeError) as error:
+    except (render.SizingError, tables.TableError, stack.StackError, spice.SpiceError,
+            corners.CornerError, RuntimeError) as error:
         print(f"rungm: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -1,0 +1,230 @@
+.. ------------------------------------------------------------------
+.. tables.rst    device tables and the feedback-stack model
+.. ------------------------------------------------------------------
+
+=====================================
+rungm device tables and stack model
+=====================================
+
+1. Device tables
+================
+
+Every sizing step reads its device figures from tables that ngspice
+writes at the four sign-off corners. ``rungm tables`` starts one ngspice
+process a corner, which loads ``sky130.lib.spice`` of the kit once, runs
+every sweep of that corner in its control script and writes the vectors
+with ``wrdata``. The four corners run side by side, one ngspice thread
+each. Each corner gives two CSV files in ``build/tables``, whose first
+line holds the row count so that a cut file fails to load. The sweeps set
+abstol to 1e-16 A, because each point starts from the last and the default
+of 1 pA leaves currents of a few pA up to 15% low.
+
+The corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - corner
+     - process
+     - temperature (C)
+     - files
+   * - tt
+     - tt
+     - 27
+     - ``fet_tt.csv``, ``pnp_tt.csv``
+   * - ss
+     - ss
+     - 27
+     - ``fet_ss.csv``, ``pnp_ss.csv``
+   * - ff
+     - ff
+     - 27
+     - ``fet_ff.csv``, ``pnp_ff.csv``
+   * - ff_hot
+     - ff
+     - 85
+     - ``fet_ff_hot.csv``, ``pnp_ff_hot.csv``
+
+The sweeps of one corner are listed below. Fet voltages are magnitudes,
+so VGS of a pfet is its VSG. Widths are 1 and 10 um, and lengths 0.15,
+0.5, 1, 2, 4 and 8 um, of nfet_01v8 and pfet_01v8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - sweep
+     - bias
+     - saved
+   * - grid
+     - VGS 0 to 1.8 V in 20 mV, VSB 0 to 1 V in 0.2 V, at VDS of 0.05,
+       0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5 and 1.8 V
+     - ID, gm, gds, gmb, cgg, vth
+   * - diode
+     - drain on gate, VGS 0 to 1.8 V in 10 mV, VSB 0 to 1 V in 50 mV
+     - the same
+   * - pnp
+     - W0p68L0p68 and W3p40L3p40, emitter at 0.9 V, VEB 0.1 to 0.9 V in
+       2 mV, collector on the substrate
+     - IE, IB, IC, beta, cpi, cmu
+
+The columns carry the corner and its temperature. Tables are read back
+as pandas frames. A fet figure is interpolated over (VDS, VSB, VGS) on
+the grid, ID in its logarithm and gm, gds and gmb as ratios to ID, because
+all three grow with ID in weak inversion. A pnp figure is interpolated
+against ln IB between
+1 pA and 100 nA. A lookup outside the swept bias, at a geometry that was
+not swept, or at a corner with no table is an error, because the binned
+models make a figure between two lengths meaningless.
+
+2. Run time
+===========
+
+The run times of ``python3 -m rungm.cli tables`` at all four corners,
+taken while this file was written, are listed below. With two cores
+the four processes share them, so every corner takes twice as long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - machine
+     - each corner (s)
+     - all four (s)
+   * - 8 cores
+     - 7.7 to 8.2
+     - 8.5
+   * - 2 cores (``taskset -c 0,1``)
+     - 17.5 to 18.0
+     - 18.0
+
+``python3 -m rungm.benchmark`` runs the same sweeps once as
+``rungm tables`` does and once as one ngspice process a sweep (48
+processes), both with four workers in one invocation, and checks that the
+two give identical tables. Its report is committed beside this document,
+with the command that made it. In its run on 8 cores, one process a corner
+took 8.8 s and one process a sweep 49.3 s, a ratio of 5.63, because every
+process spends about 4 s loading the model library.
+
+3. Feedback-stack model
+=======================
+
+The receptor's output is the upper-gate voltage V2 of two diode-connected
+nfets in series (MN1 below, MN2 above, both 10/1 um). The model in
+``rungm/stack.py`` repeats the calculation of the stack in Sensitive
+electronic photoreceptor, Section 3. The lower device gives V1 at the
+stack current from the diode sweep at VSB = 0. The upper device carries
+the same current with its source at V1, so V2 is V1 plus its gate voltage
+from the diode sweep at VSB = V1, which holds the rise of its threshold
+with source voltage. Both are found by inverting the diode table in
+ln(ID / (1 - exp(-VGS / UT))), which is straight in weak inversion, and
+interpolating linearly between the 50 mV steps of VSB.
+
+Without body effect V2 would be exactly twice V1. The figures of the
+model are listed below (``python3 -m rungm.cli stack``). The slopes are
+least-squares fits from 100 pA to 100 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - V1 at 1 nA (V)
+     - V2 at 1 nA (V)
+     - V2 / V1
+     - V1 slope (mV/decade)
+     - V2 slope (mV/decade)
+     - V2 slope / (2 x V1 slope)
+   * - tt
+     - 0.2709
+     - 0.6121
+     - 2.26
+     - 86.0
+     - 188.0
+     - 1.093
+   * - ss
+     - 0.2867
+     - 0.6475
+     - 2.26
+     - 86.0
+     - 187.7
+     - 1.091
+   * - ff
+     - 0.2551
+     - 0.5767
+     - 2.26
+     - 86.0
+     - 188.3
+     - 1.095
+   * - ff_hot
+     - 0.1618
+     - 0.3688
+     - 2.28
+     - 101.2
+     - 225.0
+     - 1.112
+
+As a hand cross-check, V2 - 2 V1 at tt is 31, 70 and 100 mV at 10 pA,
+1 nA and 100 nA, while the grid sweep gives a rise of vth of 25, 65 and
+102 mV when VSB goes from 0 to V1.
+
+At ff_hot below about 100 pA the stack carries mostly its own
+subthreshold leakage at VGS near zero, and V2 falls to 23 mV at 10 pA.
+The model follows ngspice there as well, because the diode sweep holds
+the same devices at the same bias.
+
+4. Stack check
+==============
+
+``rungm stack --check`` renders the receptor netlist, takes MN1 and MN2
+from it exactly as netlisted, and runs an operating point of the stack at
+10 pA, 1 nA and 100 nA at every corner, with the model headers that
+``signoff`` writes and gmin of 1e-15 S. It fails when V2 of the model
+differs from ngspice by more than 2% of V2 at any point. The check runs in
+``make test`` after pytest, and a failing point prints
+``stack: FAIL <corner> at <current>``.
+
+The errors are listed below (model minus ngspice, as a share of ngspice,
+from ``python3 -m rungm.cli stack --check``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - 10 pA
+     - 1 nA
+     - 100 nA
+   * - tt
+     - +0.03%
+     - -0.01%
+     - +0.00%
+   * - ss
+     - +0.01%
+     - -0.00%
+     - -0.00%
+   * - ff
+     - +0.02%
+     - -0.00%
+     - -0.00%
+   * - ff_hot
+     - +0.53%
+     - -0.01%
+     - -0.00%
+
+The fault ``stack_no_body_effect`` looks the upper device up at VSB = 0,
+so V2 becomes twice V1. It moves V2 by -10 to -13% at every corner except
+ff_hot at 10 pA (-3.6%), and ``signoff run`` counts it caught by the line
+``stack: FAIL tt at 1 nA``. The same fault moves the V2 slope by only
+about 9% (188.0 against 172.0 mV/decade at tt), so an agreement of 20% on
+alpha alone would not catch it, as design review section 2 states.
+
+5. Plots
+========
+
+``rungm tables --plot`` writes three plots into ``build/plots``: gm/ID
+against ID/W of each fet at tt, VDS of 0.9 V and VSB of 0 for every
+length, and the stack's V2 against current at every corner, model and
+ngspice points, with V1 and twice V1 at tt as in the paper's figure of
+the feedback element.

@@ -26,6 +26,22 @@ On a fresh machine, from the project's root:
 Both print the elapsed time of each stage. `.ci/run` calls `make test` and
 prints `signoff/pending`.
 
+The stages can also be run one at a time, as `rungm` commands or make
+targets, listed below.
+
+| command | make target | does |
+|---------|-------------|------|
+| `rungm netlist` | `netlist` | renders the cell netlists and benches into `build/` |
+| `rungm layout` | `layout` | renders the layout scripts and runs Magic |
+| `rungm tables` | `tables` | device tables of nfet_01v8, pfet_01v8 and pnp_05v5 at tt, ss, ff and ff 85 C into `build/tables` |
+| `rungm tables --plot` | `plots` | the same, and gm/ID and stack plots into `build/plots` |
+| `rungm stack` | | the feedback-stack model from the tables at every corner |
+| `rungm stack --check` | `check-stack` | the model against ngspice at 10 pA, 1 nA and 100 nA, failing past 2% of V2 |
+
+`--corner` limits `tables` and `stack` to one corner and can be repeated.
+`python3 -m rungm.benchmark` times the tables as `rungm tables` runs them
+against one ngspice process a sweep. It is not part of `make test`.
+
 ## 2. Tools
 
 The project needs these tools of the machine image on PATH, and the kit in
@@ -55,6 +71,6 @@ needs a stand-in.
 | `templates/` | Jinja2 templates of cells, benches and layout scripts |
 | `signoff/`   | sign-off configuration, the locked specification and the pending list |
 | `tests/`     | pytest, with own inputs in `cases/` and fault patches in `faults/` |
-| `doc/`       | the design review table and the receptor's design notes |
+| `doc/`       | the design review table, the receptor's design notes, and the device tables and stack model |
 
 Everything under `build/` is generated and never committed.
