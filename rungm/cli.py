@@ -142,8 +142,7 @@ def main(argv=None):
     corner_names = getattr(arguments, "corner", None) or list(corners.CORNERS)
     try:
         for corner in corner_names:
-            if corner not in corners.CORNERS:
-                raise RuntimeError(f"unknown corner '{corner}', expected one of {', '.join(corners.CORNERS)}")
+            corners.check(corner)
         if arguments.command == "netlist":
             written = netlist(root, build)
         elif arguments.command == "layout":

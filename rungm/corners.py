@@ -20,6 +20,11 @@ class CornerError(Exception):
     pass
 
 
+def check(corner):
+    if corner not in CORNERS:
+        raise CornerError(f"unknown corner '{corner}', expected one of {', '.join(CORNERS)}")
+
+
 def kit_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -33,8 +38,7 @@ def kit_folder():
 
 def header(corner, vdd=1.8):
     """Model lines for a schematic run at a sign-off corner, in the form signoff writes them."""
-    if corner not in CORNERS:
-        raise CornerError(f"unknown corner '{corner}', expected one of {', '.join(CORNERS)}")
+    check(corner)
     process, temperature, rescap = CORNERS[corner]
     folder = kit_folder()
     continuous = folder / "continuous"

@@ -5,7 +5,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from rungm import corners, spice
+from rungm import corners, loop, spice
 
 # lower device: mid to VSS; upper device: OUT to mid, body on VSS
 LOWER = "MN1"
@@ -85,20 +85,14 @@ def slope_per_decade(rows, key="v2"):
 # ------------------------------------------------------------------
 # ngspice sweep of the stack as netlisted
 # ------------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
 def device_lines(netlist):
     """The two stack instances of the receptor netlist, checked for their nets."""
+    try:
+        lines = loop.logical_lines(netlist)
+    except loop.LoopError as error:
+        raise StackError(f"receptor netlist: {error}") from None
     found = {}
-    for line in logical_lines(netlist):
+    for line in lines:
         words = line.split()
         if words and words[0].upper() in (f"X{LOWER}", f"X{UPPER}"):
             name = words[0].upper()[1:]
@@ -177,8 +171,7 @@ def check(tables, sizing, netlist, run_root, corner_names, currents=CHECK_CURREN
     lower, upper = sizes(sizing)
     lines = device_lines(netlist)
     for corner in corner_names:
-        if corner not in corners.CORNERS:
-            raise StackError(f"unknown corner '{corner}', expected one of {', '.join(corners.CORNERS)}")
+        corners.check(corner)
 
     with ThreadPoolExecutor(max_workers=len(corner_names)) as pool:
         jobs = {corner: pool.submit(simulate, corner, lines, Path(run_root) / corner, currents) for corner in corner_names}

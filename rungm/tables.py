@@ -61,8 +61,10 @@ def geometries():
 
 
 def corner_settings(corner):
-    if corner not in corners.CORNERS:
-        raise TableError(f"unknown corner '{corner}', expected one of {', '.join(corners.CORNERS)}")
+    try:
+        corners.check(corner)
+    except corners.CornerError as error:
+        raise TableError(str(error)) from None
     process, temperature, _ = corners.CORNERS[corner]
     return process, temperature
 

@@ -2,15 +2,13 @@
 # test_loop.py    loop probe edit, double injection and margins
 # ------------------------------------------------------------------
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rungm import cli, loop, spice
+from rungm import loop, spice
 
-ROOT = Path(__file__).resolve().parent.parent
 
 EXTRACTED = """\
 * receptor, extracted by Magic
@@ -317,12 +315,8 @@ def test_garbled_record_fails(tmp_path, edit, message):
 # The bench on the schematic
 # ------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def rendered(tmp_path_factory):
-    project = tmp_path_factory.mktemp("project")
-    for folder in ("templates", "sizing"):
-        shutil.copytree(ROOT / folder, project / folder)
-    cli.netlist(project, project / "build")
-    return project / "build"
+def rendered(rendered_project):
+    return rendered_project / "build"
 
 
 def test_bench_runs_on_the_schematic(rendered, tmp_path):

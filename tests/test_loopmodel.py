@@ -2,15 +2,11 @@
 # test_loopmodel.py    hand model of the receptor loop
 # ------------------------------------------------------------------
 import math
-import shutil
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rungm import cli, loop, loopmodel, render, spice
-
-ROOT = Path(__file__).resolve().parent.parent
+from rungm import loop, loopmodel, render, spice
 
 
 def simple_loop(**changes):
@@ -79,13 +75,9 @@ def test_elements_from_an_operating_point():
 
 
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    project = tmp_path_factory.mktemp("project")
-    for folder in ("templates", "sizing"):
-        shutil.copytree(ROOT / folder, project / folder)
-    cli.netlist(project, project / "build")
-    sizing = render.load_sizing(project / "sizing" / "receptor.toml")
-    return sizing, (project / "build" / "cells" / "receptor.spice").read_text()
+def schematic(rendered_project):
+    sizing = render.load_sizing(rendered_project / "sizing" / "receptor.toml")
+    return sizing, (rendered_project / "build" / "cells" / "receptor.spice").read_text()
 
 
 def test_missing_vector_fails(schematic, tmp_path):

@@ -7,7 +7,7 @@ import stat
 
 import pytest
 
-from rungm import spice, stack
+from rungm import corners, spice, stack
 
 NETLIST = """\
 .subckt receptor VDD VSS OUT PHOTO IBIAS
@@ -94,6 +94,7 @@ def test_stack_lines_are_found_with_continuations():
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("XMN1 mid mid VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1\n", ""), "no XMN1"),
+    (lambda text: "+ W=1\n" + text, "continuation"),
     (lambda text: text.replace("XMN1 mid", "XMN2 mid"), "twice"),
     (lambda text: text.replace("XMN2 OUT OUT mid", "XMN2 OUT OUT OUT"), "not on OUT OUT mid VSS"),
     (lambda text: text.replace("XMN1 mid mid VSS VSS sky130_fd_pr__nfet_01v8",
@@ -183,5 +184,5 @@ def test_check_with_an_ngspice_error_fails(tmp_path, monkeypatch):
 
 
 def test_check_of_an_unknown_corner_fails(tmp_path):
-    with pytest.raises(stack.StackError, match="nokit"):
+    with pytest.raises(corners.CornerError, match="nokit"):
         stack.check(FlatTables(), SIZING, NETLIST, tmp_path, ["nokit"])
