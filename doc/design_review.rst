@@ -13,6 +13,9 @@ The plan was read against the specification before any design work, and
 each finding below changed it. The table gives the failing case, its
 severity, the fix and the test or run that covers it. A test that belongs
 to a later part is marked as not built, with the pending row that holds it.
+The figures of the failing cases are the hand calculations of Design
+review of the architecture, section 1, under the same finding number.
+Figures of the covers name their run, R1 to R7, as listed in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +30,7 @@ to a later part is marked as not built, with the pending row that holds it.
      - Beta of the pnp falls with current, so a fit of the recovery from
        1 nA to dark returns (1 - k) alpha and t0 / (1 - k), and charge on
        the emitter-base junction and the loop's own settling add to t0.
-       A constant-beta prediction misses t0 by 1.3 to 1.7 times.
+       A constant-beta prediction misses t0 by 1.3 to 1.7 times (tt).
      - blocker
      - Predict alpha_rec and t0_rec with k from the pnp table over the fit
        window, count every charge that moves with the base, and start the
@@ -36,8 +39,8 @@ to a later part is marked as not built, with the pending row that holds it.
        (``rungm:agreement``, ``rungm:bench_recovery``).
    * - 2
      - A constant-gm bias gives gm in proportion to 1/R, and the high-R
-       corner raises the resistor by 15%, so settling at ss reaches
-       1.54 us against 1.5 us before slewing.
+       corner raises the resistor by 15%, so settling at ss with high R
+       reaches 1.54 us against 1.5 us before slewing.
      - blocker
      - Size the OTA for tau of at most 0.12 us at ss with high R, still
        under 80 uA.
@@ -74,8 +77,8 @@ to a later part is marked as not built, with the pending row that holds it.
      - Fault ``cmfb_sense_reversed``. Not built yet
        (``rungm:fault_cmfb_sense_reversed``, ``rungm:bench_ota``).
    * - 6
-     - A pfet_01v8 follower clips above about 0.65 V of receptor output,
-       so the readout sees zero over the top two decades.
+     - A pfet_01v8 follower clips above about 0.65 V of receptor output
+       (tt), so the readout sees zero over the top two decades.
      - major
      - The buffer must cover 0.15 to 1.1 V at every corner, with a
        pfet_01v8_lvt follower in a source-tied well or a unity-gain
@@ -85,17 +88,18 @@ to a later part is marked as not built, with the pending row that holds it.
    * - 7
      - At 10 nA the emitter and the loop node both integrate, and the
        receptor loop keeps 10 to 20 degrees of margin against the 60
-       degree stretch row.
+       degree stretch row (hand calculation at 10 nA, no corner named).
      - major
      - PHOTO may carry added base capacitance, and the sizing predicts the
        margin at each decade.
      - ``loop`` bench at every decade in ``signoff run`` on the
-       extracted receptor (rows ``receptor_stability`` and
-       ``receptor_pm``). The sizing's own prediction is not built yet
+       extracted receptor at every corner (rows ``receptor_stability``
+       and ``receptor_pm``). The sizing's own prediction is not built yet
        (``rungm:receptor_sizing``).
    * - 8
      - With no device table at ff 85 C, a slope scaled from 27 C missed
-       the probe by 8 mV/decade near the top of the window.
+       the probe by 8 mV/decade near the top of the window (248 against
+       240 mV/decade at ff 85 C).
      - major
      - Tables at the four sign-off corners, with a temperature column.
      - ``rungm tables`` at the four corners with a temperature column,
@@ -105,20 +109,23 @@ to a later part is marked as not built, with the pending row that holds it.
        there. A sizing that reads the ff_hot pnp table is not built yet
        (``rungm:receptor_sizing``).
    * - 9
-     - kT/C noise with 1 pF sampling capacitors is about a third of the
-       1 mV settling band.
+     - kT/C noise with 1 pF sampling capacitors, about 0.36 mV rms at
+       the differential output, is about a third of the 1 mV settling
+       band.
      - minor
      - Cs stays at 1 pF or more, and the datasheet gives the noise.
      - Datasheet noise figure. Not built yet (``rungm:datasheet``).
 
 The review also agreed that dropping body effect from the stack model
-moves the predicted alpha by only 10 to 15%, inside the 20% agreement.
-The fault ``stack_no_body_effect`` is therefore caught by
-``rungm stack --check``, which holds V2 within 2% at three currents and
-every corner, and is a command fault in ``signoff run``. An agreement on
-alpha alone would not catch it. The model moves V2 by -10 to -13% under
-the fault, and its slope by about 9% (rungm device tables and stack
-model, section 4).
+moves the predicted alpha by only 10 to 15%, inside the 20% agreement
+(Design review of the architecture, section 2). The fault
+``stack_no_body_effect`` is therefore caught by ``rungm stack --check``,
+which holds V2 within 2% at three currents and every corner, and is a
+command fault in ``signoff run``. An agreement on alpha alone would not
+catch it. Under the fault the model moves V2 by -10.1 to -13.0% at the
+three check currents of every corner, except at 10 pA at ff_hot, where it
+moves by -4.0%. The slope from 100 pA to 100 nA falls by 8.3 to 10.0%
+(R7).
 
 2. Cases of the second review
 =============================
@@ -126,7 +133,8 @@ model, section 4).
 A second reading of the plan gave four cases. Each held for the plan as
 written. The receptor is the only block built so far, so the third case
 was run on it and the others stay as rules for the parts that are not
-built, each with its own pending row.
+built, each with its own pending row. Figures name their run (section 6)
+or the hand calculation that gives them.
 
 .. list-table::
    :header-rows: 1
@@ -139,8 +147,11 @@ built, each with its own pending row.
    * - 1
      - With every node reset to 0.9 V, the input plates of Cs step to the
        buffered receptor outputs. At ff_hot and 10 pA these sit near
-       0.18 V (the transfer bench gives 0.184 V on the extracted receptor), so the
-       summing nodes fall to about 0.35 V and the nfet input pair is off.
+       0.18 V (0.184 V on the receptor as first landed, R3, and 0.173 V
+       on the compensated one, R1). By charge division with Cs four times
+       Cf, the summing nodes fall by 0.8 x 0.72 V to about 0.32 V (hand
+       calculation, without the input pair's own capacitance) and the
+       nfet input pair is off.
      - In reset both Cs input plates connect to the reference buffer, and
        after release only the signal side switches to the signal buffer.
        The frontend bench runs with the reference at 10 pA and at 10 nA.
@@ -156,47 +167,50 @@ built, each with its own pending row.
    * - 3
      - Enabling a buffer puts gate charge on OUT, and a dim receptor
        cannot recover before the sample. The ``kick`` bench puts 1 fC on
-       OUT: at tt on the extracted receptor it moves OUT by 32 mV, and
-       1.5 us later 9.0 mV is left at 160 pA against 0.10 mV at 1 nA.
-       Times the gain of 4, that is about 36 mV of output error against
-       the 1 mV row.
+       OUT. At tt on the extracted receptor as first landed it moves OUT
+       by 31.9 mV, and 1.5 us later 9.01 mV is left at 160 pA against
+       -0.0986 mV at 1 nA (R2). Times the gain of 4, that is about 36 mV
+       of output error against the 1 mV row. The compensated receptor
+       leaves 8.96 mV and +0.0332 mV (R1, tt).
      - The frontend bench runs a full EN cycle with real receptors and
        buffers, and bounds the sampled output against 4 times the OUT
        difference before EN. The buffer input is designed to meet it.
      - The ``kick`` bench prints the figures (``kick_dim_mv``,
-       ``left_dim_mv``) in ``signoff run``, but no row bounds them. The
-       frontend bound is not built yet (``rungm:case_buffer_kick``).
+       ``left_dim_mv``) in ``signoff run`` at every corner on the
+       extracted receptor, and its post fails when one is missing, garbled
+       or printed twice. No row bounds them. The frontend bound is not
+       built yet (``rungm:case_buffer_kick``).
    * - 4
-     - The ``cm`` bench tests differential outputs of +-0.4 V, but the
-       readout swings +-0.7 V, where both CMFB sense pairs are fully
-       steered and the common-mode loop gain is zero.
+     - The ``cm`` bench of the plan tests differential outputs of
+       +-0.4 V, but the readout swings +-0.7 V, where both CMFB sense
+       pairs are fully steered and the common-mode loop gain is zero
+       (reading of the plan, no run).
      - The ``cm`` bench runs at differential outputs of -0.7, 0 and
        +0.7 V with the same 30 mV limit, and the sense pairs are sized
        for 0.35 V per side.
      - Not built yet (``rungm:case_cm_swing``).
 
-The figures of cases 1 and 3 come from
-``signoff sim signoff/frontend.toml transfer --corner ff_hot`` and
-``signoff sim signoff/frontend.toml kick``, both on the extracted
-receptor as it first landed. The kick run left 7.4 to 9.8 mV at 160 pA
-over the four corners. On the compensated receptor ``signoff run`` gives
-7.4 to 9.8 mV as well (``left_dim_mv``), because the buffer case is set
-by the stack on OUT, not by the emitter loop.
+Over the four corners the receptor as first landed leaves 7.38 to
+9.81 mV at 160 pA (R2), and the compensated one 7.41 to 9.75 mV (R1,
+``left_dim_mv``). The buffer case is set by the stack on OUT, not by the
+emitter loop, so the compensation left it where it was.
 
 3. Findings of review runs on the landed receptor
 =================================================
 
 The receptor of the first landing was run outside CI on its schematic and
 extracted netlists. The failing case and the findings that it led to are
-listed below. The figures of the failing case and of the failing cases of
-findings 10 and 11 come from those review runs, on the schematic of commit
-86831a6. The covers name their own runs.
+listed below. The figures of the failing cases of findings 10 and 11 are
+those of Design review of the architecture, section 3, at tt. The covers
+name their own runs (section 6).
 
 The failing case was the schematic receptor at tt, 1.8 V, IBIAS 20 nA and
-gmin 1e-15, with Iph held and 10 fC put into PHOTO at 20 us. From 200 to
-300 us the mirror gate swung from 1.006 to 1.795 V and OUT from 0.370 to
-0.421 V at 10 pA, and g from 0.682 to 1.285 V and OUT from 0.679 to
-1.146 V at 10 nA. At 1 nA both were flat.
+gmin 1e-15, with Iph held and 10 fC put into PHOTO at 20 us. The ring
+bench repeats it on the same design (R5). From 200 to 300 us OUT swings
+from 0.382 to 0.427 V at 10 pA and from 0.681 to 1.170 V at 10 nA, and
+it is flat at 100 pA and 1 nA. These peak-to-peak swings, 44.6 and
+488.6 mV, differ from the review's 51 and 467 mV, whose deck and time step
+are not known here.
 
 .. list-table::
    :header-rows: 1
@@ -220,12 +234,11 @@ gmin 1e-15, with Iph held and 10 fC put into PHOTO at 20 us. From 200 to
        of MIM on PHOTO and a 0.68 pF nfet capacitor on g, the gain-stage
        pair and load are made smaller, and its tail runs at 10 nA.
      - ``loop`` and ``kick`` benches in ``signoff run`` at every corner:
-       least margin 60.8 degrees at ff_hot and ring at most 0.0051 mV
-       (``signoff run signoff/frontend.toml``, extracted). On the landed
-       receptor the same benches read no margin at 10 pA at tt, ss and ff
-       (a phase lead of +139 to +140 degrees at the crossing), -32.3
-       degrees at ff_hot, and rings of 433 to 446 mV
-       (``signoff sim``, extracted).
+       least margin 60.81 degrees at ff_hot and ring at most 0.0051 mV
+       (R1). On the landed receptor the same benches read no margin at
+       10 pA at tt, ss and ff (a phase lead of +139.2 to +139.9 degrees
+       at the crossing), -32.4 degrees at ff_hot, and rings of 430.5 to
+       446.3 mV (R4).
    * - 11
      - ngspice's default gmin of 1e-12 S across the reverse-biased
        collector-base and MPE drain junctions feeds about 1 pA into the
@@ -241,8 +254,9 @@ gmin 1e-15, with Iph held and 10 fC put into PHOTO at 20 us. From 200 to
 
 The stability rows, the compensation and the sizing that follows were
 reviewed by hand calculation against the specification and the plan. The
-findings are listed below. The figures of their failing cases are those
-hand calculations; the covers name their own runs.
+findings are listed below. The figures of their failing cases are the
+hand calculations of Design review of the architecture, section 4, under
+the same finding number. The covers name their own runs (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +287,8 @@ hand calculations; the covers name their own runs.
      - The model keeps r_e in series with (beta + 1) C_base and is
        compared with the bench in margin at 10 pA and 10 nA.
      - ``rungm/loopmodel.py`` against the ``loop`` bench in the receptor
-       design notes: within 0.2 degrees at 10 nA and 3 to 4 degrees
-       optimistic at 10 pA (tt and ff_hot, schematic).
+       design notes: within 0.2 degrees at 10 nA and 2.7 to 4.2 degrees
+       optimistic at 10 pA (tt and ff_hot, schematic, R6).
        ``tests/test_loopmodel.py`` checks a crossing and margin by hand.
    * - 15
      - MOS and n-well capacitors give much less than their oxide value at
@@ -286,7 +300,7 @@ hand calculations; the covers name their own runs.
        at 0.8 to 1.2 V. The sizing file refuses an nfet for CB.
      - ``loop`` and ``kick`` benches on the extracted receptor; slope and
        conformity at ff_hot in ``signoff run`` (238.9 mV/decade,
-       4.37 mV).
+       4.37 mV, R1).
    * - 17
      - A schematic fall-back for the loop bench cannot sign off a row held
        on the extracted receptor, and a few fF on the emitter move the
@@ -296,5 +310,102 @@ hand calculations; the covers name their own runs.
        MPE and MPA onto a probe net, and a failed edit fails the bench.
      - ``tests/test_loop.py`` (the edit finds exactly the two gates and
        fails on a missing net, a missing gate, a third gate and a
-       garbled device). Extraction moved the 10 pA margin by 8 to 13
-       degrees here.
+       garbled device). Extraction moved the 10 pA margin by 13.0
+       degrees at tt and 7.5 degrees at ff_hot (R6 against R1).
+
+5. Where each cover runs
+========================
+
+Every bench and check named as a cover above runs in one or more of the
+places below. ``make test`` runs pytest, then ``rungm stack --check``,
+then ``signoff run signoff/frontend.toml``, and ``.ci/run`` calls
+``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - cover
+     - ``signoff run`` (extracted, tt, ss, ff, ff_hot)
+     - pytest (schematic, tt)
+     - elsewhere
+   * - ``transfer`` bench
+     - rows slope, conformity and receptor_supply
+     - the deck, by ``tests/cases/make_transfer_tt.py``, compared with
+       the committed case
+     -
+   * - ``kick`` bench
+     - row receptor_ring; its post fails on a missing or garbled
+       figure of the buffer case or the recovery, which no row bounds
+     - the rendered deck and its post (``tests/test_ring.py``)
+     -
+   * - ``loop`` bench
+     - rows receptor_stability and receptor_pm (stretch)
+     - the bench, and once broken at the gain-stage input
+       (``tests/test_loop.py``)
+     -
+   * - loop model
+     -
+     - a crossing and margin by hand, and a run on the schematic
+       (``tests/test_loopmodel.py``)
+     - the comparison with the bench at 10 pA and 10 nA, outside CI
+       (R6)
+   * - ``rungm stack --check``
+     - fault ``stack_no_body_effect``, on a patched copy
+     - the check against a stand-in ngspice (``tests/test_stack.py``)
+     - ``make check-stack`` in ``make test``, at every corner
+   * - faults ``upper_nfet_short_lvs`` and ``upper_nfet_short_slope``
+     - fail lvs and the slope row
+     -
+     -
+
+6. Runs behind the figures
+==========================
+
+The runs that made the figures of this table are listed below. A run on
+an older commit was repeated on a clone of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 20 30
+
+   * - run
+     - command
+     - corners, netlist
+     - design
+   * - R1
+     - ``signoff run signoff/frontend.toml`` (values.csv and the run
+       logs)
+     - tt, ss, ff, ff_hot, extracted
+     - the compensated receptor of commit d05e044, unchanged since
+   * - R2
+     - ``signoff sim signoff/frontend.toml kick``
+     - tt, ss, ff, ff_hot, extracted
+     - the receptor as first landed, commit 00e614a
+   * - R3
+     - ``signoff sim signoff/frontend.toml transfer --corner ff_hot``
+     - ff_hot, extracted
+     - commit 00e614a
+   * - R4
+     - ``signoff sim signoff/frontend.toml loop`` and
+       ``signoff sim signoff/frontend.toml kick``
+     - tt, ss, ff, ff_hot, extracted
+     - commit c142d4a, the landed receptor with the loop and ring
+       benches
+   * - R5
+     - ``signoff sim signoff/frontend.toml kick --corner tt --schematic``
+       (the data files ``kick_photo_10p.dat`` and
+       ``kick_photo_10n.dat``)
+     - tt, schematic
+     - commit c142d4a
+   * - R6
+     - ``python3 -m rungm.loopmodel --corner C 1e-11 1e-8`` and
+       ``python3 -m rungm.loop --schematic build/cells/receptor.spice
+       --corner C``
+     - tt and ff_hot, schematic
+     - commit d05e044 (rungm log receptor, section 2.2)
+   * - R7
+     - ``python3 -m rungm.cli stack``, with and without
+       ``tests/faults/stack_no_body_effect.patch``
+     - tt, ss, ff, ff_hot, model
+     - tables of commit 5c83eb7

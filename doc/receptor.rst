@@ -280,7 +280,9 @@ The benches and where each runs are listed below.
      - DC, three points a decade from 10 pA to 10 nA; line fit of OUT
        against log10(Iph); supply at 1 nA
      - ``signoff run`` at every corner on the extracted receptor (rows
-       slope and conformity)
+       slope and conformity, and the own row receptor_supply, which holds
+       the receptor supply budget of 0.1 uA at 1 nA); pytest runs it at
+       tt on the schematic through the generator of its committed case
    * - kick
      - 10 fC into PHOTO and 1 fC onto OUT at each decade, and a step from
        10 nA to dark; the peak-to-peak of OUT from 200 to 300 us after
@@ -288,8 +290,10 @@ The benches and where each runs are listed below.
        in the dark). Also the recovery from 1 nA and the buffer case
        (1 fC on OUT, what is left 1.5 us later)
      - ``signoff run`` at every corner on the extracted receptor (row
-       receptor_ring); pytest renders and runs it once at tt on the
-       schematic
+       receptor_ring). Its post also fails when the buffer case or the
+       recovery is missing from the run log, garbled or printed twice,
+       although no row bounds them. pytest renders and runs it once at tt
+       on the schematic
    * - loop
      - Middlebrook's double injection at the mirror gate: the gates of
        MPE and MPA are moved onto a probe net, with a series voltage
@@ -317,7 +321,7 @@ run logs).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 14 12 12 12 12 12 12 14
 
    * - corner
      - slope (mV/decade)
@@ -326,6 +330,7 @@ run logs).
      - margin at 10 pA (deg)
      - margin at 10 nA (deg)
      - ring (mV)
+     - supply at 1 nA (nA)
    * - tt
      - 207.3
      - 9.56
@@ -333,6 +338,7 @@ run logs).
      - 61.6
      - 63.3
      - 0.0040
+     - 75.1
    * - ss
      - 211.5
      - 10.79
@@ -340,6 +346,7 @@ run logs).
      - 61.7
      - 65.2
      - 0.0041
+     - 79.2
    * - ff
      - 203.7
      - 8.30
@@ -347,6 +354,7 @@ run logs).
      - 61.7
      - 61.1
      - 0.0039
+     - 72.1
    * - ff_hot
      - 238.9
      - 4.37
@@ -354,6 +362,7 @@ run logs).
      - 74.6
      - 60.8
      - 0.0051
+     - 83.9
 
 Magic extracts the metal-4 plate over metal 3 of each MIM as wiring
 capacitance besides the MIM device, about 82 fF for each 30 x 30 um unit

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
+from rungm import spice
+
 # transfer grid: three points a decade from 10 pA to 10 nA
 TRANSFER_START      = 1e-11
 TRANSFER_POINTS     = 10
@@ -23,6 +25,14 @@ MINIMUM_POINTS      = 400
 KICK_CURRENTS       = ("10p", "100p", "1n", "10n")
 KICK_SOURCES        = ("photo", "out")
 WRDATA_HEADER       = ("time", "v(out)")
+
+# figures that the kick deck prints itself, into signoff's run log
+KICK_LOG            = "run.log"
+KICK_PRINTED        = ("recovery_1n_us", "kick_dim_mv", "left_dim_mv", "kick_bright_mv", "left_bright_mv")
+KICK_POSITIVE       = ("recovery_1n_us", "kick_dim_mv", "kick_bright_mv")
+
+# comment lines of a data file
+COMMENT_MARKS       = ("*", "#")
 
 # settling fits: log grids of tau and of the dark age, in s
 TAU_LOWEST          = 5e-6
@@ -42,7 +52,8 @@ def read_columns(path, columns, header=None):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: data file not found") from None
-    filled = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
+    filled = [(number, line) for number, line in enumerate(lines, 1)
+              if line.strip() and not line.lstrip().startswith(COMMENT_MARKS)]
     if header is not None and filled:
         number, line = filled.pop(0)
         if line.split() != list(header):
@@ -182,8 +193,33 @@ def ring(path, shape, lowest, highest):
     return spread
 
 
-def kick(folder):
-    rings = {f"ring_{name}_mv": ring(Path(folder) / f"kick_{name}.dat", *fit) for name, fit in kick_runs().items()}
+def printed_figures(path, names, positive=()):
+    """Figures that a deck printed as 'name = number', each once, in a run log free of errors."""
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: run log not found") from None
+    for number, line in enumerate(lines, 1):
+        if spice.ERROR_LINE.search(line):
+            raise MeasureError(f"{path}:{number}: ngspice error: {line.strip()}")
+    try:
+        figures = spice.parse_values(lines, names, path)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
+    for name in positive:
+        if figures[name] <= 0:
+            raise MeasureError(f"{path}: {name} = {figures[name]:g}, expected above zero")
+    return figures
+
+
+def kick(folder, log=KICK_LOG):
+    folder = Path(folder)
+
+    # a deck that lost a meas still writes its data files
+    printed_figures(folder / log, KICK_PRINTED, KICK_POSITIVE)
+
+    rings = {f"ring_{name}_mv": ring(folder / f"kick_{name}.dat", *fit) for name, fit in kick_runs().items()}
     return {"ring_mv": max(rings.values()), **rings}
 
 

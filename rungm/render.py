@@ -9,6 +9,20 @@ import jinja2
 
 ROOT = Path(__file__).resolve().parent.parent
 
+SIZING_KEYS = ("ibias_na", "pnp", "fet", "cap")
+
+FETS       = ("MPE", "MPA", "MN2", "MN1", "MD1", "MD2", "ML1", "ML2", "MT", "MPR", "MNR", "MBD")
+FET_TYPES  = ("nfet", "pfet")
+FET_FIELDS = ("type", "w", "l")
+
+# least sizes of the kit's nfet_01v8 and pfet_01v8 generators, in um
+FET_LEAST  = {"w": 0.42, "l": 0.15}
+
+# The kit's model file holds more pnp_05v5 variants than these, but
+# Magic's generator draws only these two and the layout fails on any
+# other.
+PNPS = ("sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__pnp_05v5_W3p40L3p40")
+
 CAP_TYPES  = {"CB": ("mim",), "CG": ("mim", "nfet")}
 CAP_FIELDS = ("type", "w", "l", "count")
 
@@ -38,19 +52,76 @@ def load_sizing(path):
         raise SizingError(f"{path}: sizing file not found") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
+
     for key in ("pnp", "fet", "ibias_na"):
         if key not in sizing:
             raise SizingError(f"{path}: no '{key}' entry")
-    for name, device in sizing["fet"].items():
-        for field in ("type", "w", "l"):
-            if field not in device:
-                raise SizingError(f"{path}: device {name} has no '{field}'")
-        if device["type"] not in ("nfet", "pfet"):
-            raise SizingError(f"{path}: device {name} has type '{device['type']}'")
-        if device["w"] <= 0 or device["l"] <= 0:
-            raise SizingError(f"{path}: device {name} has a size that is not positive")
+    for key in sizing:
+        if key not in SIZING_KEYS:
+            raise SizingError(f"{path}: unknown key {shown(key)} at top level")
+
+    ibias = sizing["ibias_na"]
+    if not is_number(ibias) or ibias <= 0:
+        raise SizingError(f"{path}: ibias_na is {shown(ibias)}, not a positive number of nA")
+
+    check_pnp(path, sizing["pnp"])
+    check_fets(path, sizing["fet"])
     check_caps(path, sizing.get("cap", {}))
     return sizing
+
+
+def shown(value):
+    if isinstance(value, bool):
+        return str(value).lower()
+    if isinstance(value, str):
+        return repr(value)
+    return str(value)
+
+
+def check_pnp(path, pnp):
+    if not isinstance(pnp, dict):
+        raise SizingError(f"{path}: 'pnp' is not a table")
+    for name in pnp:
+        if name != "Q1":
+            raise SizingError(f"{path}: pnp {shown(name)} is not a device of the receptor cell, which has only Q1")
+    if "Q1" not in pnp:
+        raise SizingError(f"{path}: pnp has no 'Q1'")
+    if pnp["Q1"] not in PNPS:
+        raise SizingError(f"{path}: pnp Q1 is {shown(pnp['Q1'])}, which Magic cannot draw; "
+                          f"use {' or '.join(PNPS)}")
+
+
+def check_fets(path, fets):
+    if not isinstance(fets, dict):
+        raise SizingError(f"{path}: 'fet' is not a table")
+    for name in fets:
+        if name not in FETS:
+            raise SizingError(f"{path}: fet {shown(name)} is not a device of the receptor cell "
+                              f"({' '.join(FETS)})")
+    missing = [name for name in FETS if name not in fets]
+    if missing:
+        raise SizingError(f"{path}: no entry for fet {' '.join(missing)}")
+
+    for name, device in fets.items():
+        if not isinstance(device, dict):
+            raise SizingError(f"{path}: fet {name} is not a table")
+        for field in FET_FIELDS:
+            if field not in device:
+                raise SizingError(f"{path}: fet {name} has no '{field}'")
+        for field in device:
+            if field not in FET_FIELDS:
+                raise SizingError(f"{path}: fet {name} has an unknown key {shown(field)}")
+        if device["type"] not in FET_TYPES:
+            raise SizingError(f"{path}: fet {name} has type {shown(device['type'])}, not {' or '.join(FET_TYPES)}")
+        for field in ("w", "l"):
+            value = device[field]
+            if not is_number(value):
+                raise SizingError(f"{path}: fet {name} has {field} = {shown(value)}, which is not a number")
+            if value <= 0:
+                raise SizingError(f"{path}: fet {name} has {field} = {shown(value)}, which is not positive")
+            if value < FET_LEAST[field]:
+                raise SizingError(f"{path}: fet {name} has {field} = {shown(value)} um, "
+                                  f"below the kit's least {field} of {FET_LEAST[field]} um")
 
 
 def is_number(value):

@@ -68,9 +68,12 @@ def parse_values(output, names, path):
                 value = float(text)
             except ValueError:
                 value = math.nan
+            name = match.group(1)
             if not math.isfinite(value):
-                raise SpiceError(f"{path}: unparsed value for {match.group(1)}: '{line.strip()}'")
-            found[match.group(1)] = value
+                raise SpiceError(f"{path}: unparsed value for {name}: '{line.strip()}'")
+            if name in found and found[name] != value:
+                raise SpiceError(f"{path}: {name} printed twice, as {found[name]:g} and {value:g}")
+            found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise SpiceError(f"{path}: no value printed for {', '.join(missing)}")

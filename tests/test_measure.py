@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_measure.py    transfer line fit
 # ------------------------------------------------------------------
+import importlib.util
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -40,25 +42,69 @@ def orthogonal_residuals(pattern, largest_mv):
 
 
 # ------------------------------------------------------------------
-# figures against the limits
+# figures against the limits, as the command prints them
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("slope, inside", [(260.5, False), (259.5, True), (119.5, False), (120.5, True)])
-def test_slope_near_limits(tmp_path, slope, inside):
+def printed(capsys, path):
+    assert measure.main(["transfer", str(path)]) == 0
+    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+def holds(row, figure):
+    return row.get("min", -np.inf) <= figure <= row.get("max", np.inf)
+
+
+@pytest.mark.parametrize("bound, step, inside", [
+    ("max", +0.01, False), ("max", -0.01, True),
+    ("min", -0.01, False), ("min", +0.01, True),
+])
+def test_slope_near_limits(tmp_path, capsys, bound, step, inside):
     row = spec_row("slope")
-    figures = measure.transfer(write_transfer(tmp_path / "transfer.dat", slope))
-    assert figures["slope_mv_dec"] == pytest.approx(slope, abs=1e-3)
-    assert bool(row["min"] <= figures["slope_mv_dec"] <= row["max"]) is inside
+    slope = row[bound] + step
+    figures = printed(capsys, write_transfer(tmp_path / "transfer.dat", slope))
+    assert figures["slope_mv_dec"] == pytest.approx(slope, abs=2e-4)
+    assert holds(row, figures["slope_mv_dec"]) is inside
 
 
-@pytest.mark.parametrize("largest, inside", [(25.2, False), (24.8, True)])
-def test_conformity_near_limit(tmp_path, largest, inside):
+@pytest.mark.parametrize("slope", [-200.0, -120.01])
+def test_falling_output_fails_the_slope(tmp_path, capsys, slope):
+    # OUT that falls with light is a reversed receptor and must not pass as its magnitude
+    figures = printed(capsys, write_transfer(tmp_path / "transfer.dat", slope, offset=1.2))
+    assert figures["slope_mv_dec"] == pytest.approx(slope, abs=2e-4)
+    assert not holds(spec_row("slope"), figures["slope_mv_dec"])
+
+
+@pytest.mark.parametrize("step, inside", [(+0.01, False), (-0.01, True)])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_conformity_near_limit(tmp_path, capsys, step, inside, sign):
     row = spec_row("conformity")
-    pattern = [0, 1, 3, 2, -1, 0, 2, -2, 1, 0]
+    largest = row["max"] + step
+    pattern = sign * np.array([0, 1, 3, 2, -1, 0, 2, -2, 1, 0])
     residuals = orthogonal_residuals(pattern, largest)
-    figures = measure.transfer(write_transfer(tmp_path / "transfer.dat", 200.0, residuals))
-    assert figures["conformity_mv"] == pytest.approx(largest, abs=1e-3)
-    assert figures["slope_mv_dec"] == pytest.approx(200.0, abs=1e-3)
-    assert bool(figures["conformity_mv"] <= row["max"]) is inside
+    figures = printed(capsys, write_transfer(tmp_path / "transfer.dat", 200.0, residuals))
+    assert figures["conformity_mv"] == pytest.approx(largest, abs=2e-4)
+    assert figures["slope_mv_dec"] == pytest.approx(200.0, abs=2e-4)
+    assert holds(row, figures["conformity_mv"]) is inside
+
+
+# ------------------------------------------------------------------
+# points off their grid
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("index", [0, 9])
+@pytest.mark.parametrize("sense", [+1, -1])
+@pytest.mark.parametrize("share, accepted", [(0.9, True), (1.1, False)])
+def test_grid_tolerance(tmp_path, index, sense, share, accepted):
+    path = write_transfer(tmp_path / "transfer.dat", 200.0)
+    lines = path.read_text().splitlines()
+    current, volt = lines[index].split()
+    moved = float(current) * (1.0 + sense * share * measure.GRID_TOLERANCE)
+    lines[index] = f"{moved:.9e} {volt}"
+    path.write_text("\n".join(lines) + "\n")
+    if accepted:
+        assert measure.transfer(path)["slope_mv_dec"] == pytest.approx(200.0, abs=0.5)
+    else:
+        with pytest.raises(measure.MeasureError, match=f"point at {moved:g} A"):
+            measure.transfer(path)
 
 
 # ------------------------------------------------------------------
@@ -132,20 +178,85 @@ def test_command_prints_figures(tmp_path, capsys, monkeypatch):
 
 
 # ------------------------------------------------------------------
+# comment lines
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("mark", ["*", "#", "  *"])
+def test_comment_lines_are_skipped(tmp_path, mark):
+    path = write_transfer(tmp_path / "transfer.dat", 230.0)
+    lines = path.read_text().splitlines()
+    lines = [f"{mark} generated for a test", *lines[:5], f"{mark} between points", *lines[5:]]
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.transfer(path)["slope_mv_dec"] == pytest.approx(230.0, abs=2e-4)
+
+
+def test_comment_after_a_number_fails(tmp_path):
+    path = write_transfer(tmp_path / "transfer.dat", 230.0)
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2] + " # third point"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=":3: expected 2 numbers"):
+        measure.transfer(path)
+
+
+def test_comments_alone_are_no_data(tmp_path):
+    path = tmp_path / "transfer.dat"
+    path.write_text("* nothing\n# but comments\n")
+    with pytest.raises(measure.MeasureError, match="no data"):
+        measure.transfer(path)
+
+
+# ------------------------------------------------------------------
 # one bench run against a hand calculation
 # ------------------------------------------------------------------
+def case_points(path):
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
+    return [[float(field) for field in line.split()] for line in lines]
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("make_transfer_tt", CASES / "make_transfer_tt.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator
+
+
+def test_case_is_a_fresh_run_of_the_bench(tmp_path):
+    generator = load_generator()
+    fresh = tmp_path / "transfer.dat"
+    fresh.write_text(generator.simulate(tmp_path))
+    assert case_points(fresh) == case_points(CASES / "transfer_tt.dat")
+    assert (CASES / "transfer_tt.dat").read_text().startswith("* transfer_tt.dat ")
+
+
+def test_generator_refuses_a_changed_design(tmp_path, monkeypatch):
+    generator = load_generator()
+    git = ["git", "-c", "user.name=test", "-c", "user.email=test@localhost"]
+    for path in generator.SOURCES:
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("committed\n")
+    subprocess.run(git + ["init", "-q"], cwd=tmp_path, check=True)
+    subprocess.run(git + ["add", "."], cwd=tmp_path, check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "design"], cwd=tmp_path, check=True)
+    monkeypatch.setattr(generator, "ROOT", tmp_path)
+    assert len(generator.commit()) == 7
+
+    (tmp_path / "sizing" / "receptor.toml").write_text("changed\n")
+    with pytest.raises(SystemExit, match="commit them first"):
+        generator.commit()
+
+
 def test_tt_points_against_hand_calculation():
-    # tests/cases/transfer_tt.dat is the transfer bench's own output at
-    # tt on the schematic.  By hand from its end points, OUT rises from
-    # 0.401803 V at 10 pA to 1.02394 V at 10 nA, (1.02394 - 0.401803) / 3
-    # = 207.38 mV/decade.  The curve bends only slightly, so the fit must
-    # lie within 1% of that chord.
+    # By hand from the end points of the case, OUT rises from 0.397888 V
+    # at 10 pA to 1.02399 V at 10 nA, (1.02399 - 0.397888) / 3 = 208.70
+    # mV/decade.  The curve bends only slightly, so the fit must lie
+    # within 1% of that chord.
     figures = measure.transfer(CASES / "transfer_tt.dat")
-    assert figures["slope_mv_dec"] == pytest.approx(207.38, rel=0.01)
+    assert figures["slope_mv_dec"] == pytest.approx(208.70, rel=0.01)
 
     # The same fit written with integer point weights: the points sit k/3
     # decades above 10 pA, sum((k - 4.5)^2) = 82.5.
-    volts = [float(line.split()[1]) for line in (CASES / "transfer_tt.dat").read_text().splitlines()]
+    volts = [volt for _, volt in case_points(CASES / "transfer_tt.dat")]
+    assert len(volts) == 10
     per_point = sum((k - 4.5) * v for k, v in enumerate(volts)) / 82.5
     intercept = sum(volts) / 10 - per_point * 4.5
     largest = max(abs(v - (intercept + per_point * k)) for k, v in enumerate(volts))

@@ -103,3 +103,119 @@ def test_failed_magic_run_leaves_no_stale_layout(project, capsys):
     assert cli.main(["--root", str(project), "layout"]) == 1
     assert "Magic failed" in capsys.readouterr().err
     assert not gds.exists()
+
+
+# ------------------------------------------------------------------
+# Sizing checks through the command
+# ------------------------------------------------------------------
+COMMANDS = ("netlist", "layout")
+
+W0P68 = 'Q1 = "sky130_fd_pr__pnp_05v5_W0p68L0p68"'
+
+MBD = """[fet.MBD]
+type = "nfet"
+w    = 2.0
+l    = 2.0
+"""
+
+
+def edit_sizing(project, old, new):
+    path = project / "sizing" / "receptor.toml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def written_files(project):
+    return [path for path in (project / "build").rglob("*") if path.is_file()]
+
+
+# The first "w    = 10.0" is MN2, "l    = 0.5" MD1, "w    = 1.0" MD1,
+# "l    = 4.0" MT and "w    = 2.0" MPE.
+BAD_SIZINGS = [
+    pytest.param("w    = 10.0", 'w    = "10"', "fet MN2 has w = '10', which is not a number", id="w-string"),
+    pytest.param("l    = 0.5", 'l    = "0.5"', "fet MD1 has l = '0.5', which is not a number", id="l-string"),
+    pytest.param("w    = 1.0", "w    = true", "fet MD1 has w = true, which is not a number", id="w-bool"),
+    pytest.param("l    = 4.0", "l    = nan", "fet MT has l = nan, which is not a number", id="l-nan"),
+    pytest.param("w    = 2.0", "w    = inf", "fet MPE has w = inf, which is not a number", id="w-inf"),
+    pytest.param("w    = 10.0", "w    = 0", "fet MN2 has w = 0, which is not positive", id="w-zero"),
+    pytest.param("w    = 10.0", "w    = 0.419", "fet MN2 has w = 0.419 um, below the kit's least w of 0.42 um",
+                 id="w-below-least"),
+    pytest.param("l    = 1.0", "l    = 0.149", "fet MN2 has l = 0.149 um, below the kit's least l of 0.15 um",
+                 id="l-below-least"),
+
+    pytest.param("ibias_na = 20", "ibias_na = -20", "ibias_na is -20, not a positive", id="ibias-negative"),
+    pytest.param("ibias_na = 20", "ibias_na = 0", "ibias_na is 0, not a positive", id="ibias-zero"),
+    pytest.param("ibias_na = 20", 'ibias_na = "20"', "ibias_na is '20', not a positive", id="ibias-string"),
+    pytest.param("ibias_na = 20", "ibias_na = true", "ibias_na is true, not a positive", id="ibias-bool"),
+    pytest.param("ibias_na = 20", "ibias_na = nan", "ibias_na is nan, not a positive", id="ibias-nan"),
+
+    pytest.param("ibias_na = 20", "ibias_na = 20\nvdd = 1.8", "unknown key 'vdd' at top level", id="top-unknown"),
+    pytest.param(W0P68, W0P68 + "\nmult = 2", "pnp 'mult' is not a device", id="pnp-unknown"),
+    pytest.param(W0P68, W0P68 + "\n" + W0P68.replace("Q1", "Q2"), "pnp 'Q2' is not a device", id="pnp-second"),
+    pytest.param(W0P68, "", "pnp has no 'Q1'", id="pnp-no-q1"),
+    pytest.param("[pnp]\n" + W0P68, W0P68.replace("Q1", "pnp"), "'pnp' is not a table", id="pnp-not-table"),
+    pytest.param("w    = 10.0", "w    = 10.0\nnf   = 2", "fet MN2 has an unknown key 'nf'", id="fet-unknown-key"),
+    pytest.param("[fet.MBD]", "[fet.nokit]", "fet 'nokit' is not a device of the receptor cell", id="fet-unknown"),
+    pytest.param(MBD, "", "no entry for fet MBD", id="fet-missing"),
+    pytest.param("w    = 10.0\n", "", "fet MN2 has no 'w'", id="fet-no-w"),
+    pytest.param('type = "nfet"', 'type = "nokit"', "fet MN2 has type 'nokit', not nfet or pfet", id="fet-type"),
+]
+
+PNP_ALLOWED = "use sky130_fd_pr__pnp_05v5_W0p68L0p68 or sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+BAD_PNPS = [
+    pytest.param('"sky130_fd_pr__pnp_05v5_nokit"', id="made-up"),
+    pytest.param('"sky130_fd_pr__pnp_05v5_W0p68L0p68ar1x1"', id="model-only-ar1x1"),
+    pytest.param('"sky130_fd_pr__pnp_05v5_W0p68L0p68par"', id="model-only-par"),
+    pytest.param('"sky130_fd_pr__pnp_05v5_w0p68l0p68"', id="lower-case"),
+    pytest.param("1", id="number"),
+]
+
+
+def refused(project, capsys, command):
+    assert cli.main(["--root", str(project), command]) == 1
+    lines = [line for line in capsys.readouterr().err.splitlines() if line.strip()]
+    assert len(lines) == 1
+    assert lines[0].startswith(f"rungm: {project / 'sizing' / 'receptor.toml'}: ")
+    assert written_files(project) == []
+    return lines[0]
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize("old, new, message", BAD_SIZINGS)
+def test_command_refuses_bad_sizing(project, capsys, command, old, new, message):
+    edit_sizing(project, old, new)
+    assert message in refused(project, capsys, command)
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize("device", BAD_PNPS)
+def test_command_refuses_pnp_magic_cannot_draw(project, capsys, command, device):
+    edit_sizing(project, W0P68, f"Q1 = {device}")
+    line = refused(project, capsys, command)
+    assert "pnp Q1 is " in line
+    assert line.endswith(PNP_ALLOWED)
+
+
+@pytest.mark.parametrize("old, new, output, pattern", [
+    ("ibias_na = 20", "ibias_na = 0.001", "benches/transfer.sp", r"^IBIAS\s+vdd\s+ibias\s+0\.001n$"),
+    ("w    = 10.0", "w    = 10", "cells/receptor.spice", r"^XMN2 .* W=10 L=1\.0$"),
+    ("l    = 1.0", "l    = 0.15", "cells/receptor.spice", r"^XMN2 .* W=10\.0 L=0\.15$"),
+    ("w    = 10.0", "w    = 0.42", "cells/receptor.spice", r"^XMN2 .* W=0\.42 L=1\.0$"),
+])
+def test_netlist_takes_values_just_inside_limits(project, old, new, output, pattern):
+    edit_sizing(project, old, new)
+    cli.netlist(project, project / "build")
+    assert re.search(pattern, (project / "build" / output).read_text(), re.M)
+
+
+@pytest.mark.parametrize("device", ["sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__pnp_05v5_W3p40L3p40"])
+def test_both_drawn_pnps_render(project, capsys, device):
+    edit_sizing(project, W0P68, f'Q1 = "{device}"')
+    assert cli.main(["--root", str(project), "netlist"]) == 0
+    assert re.search(rf"^XQ1 VSS PHOTO e {device}$",
+                     (project / "build" / "cells" / "receptor.spice").read_text(), re.M)
+    assert cli.main(["--root", str(project), "layout"]) == 0
+    assert (project / "build" / "gds" / "receptor.gds").is_file()
+    assert capsys.readouterr().err == ""

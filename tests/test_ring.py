@@ -2,14 +2,13 @@
 # test_ring.py    late ring of OUT after a kick
 # ------------------------------------------------------------------
 import math
-import shutil
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rungm import cli, corners, measure, spice
+from rungm import corners, measure, spice
 
 ROOT      = Path(__file__).resolve().parent.parent
 LIMITS    = ROOT / "signoff" / "frontend.limits.toml"
@@ -46,12 +45,24 @@ def write_run(path, volts, times=TIMES):
     return path
 
 
+# the deck's own figures, as ngspice prints them into the run log
+PRINTED = {"recovery_1n_us": "362.512", "kick_dim_mv": "30.2231", "left_dim_mv": "8.91823",
+           "kick_bright_mv": "30.7367", "left_bright_mv": "-0.0986"}
+
+
+def write_log(folder, printed=None, extra_lines=()):
+    printed = PRINTED if printed is None else printed
+    lines = ["No. of Data Rows : 1534", *(f"{name} = {value}" for name, value in printed.items()), *extra_lines]
+    (folder / measure.KICK_LOG).write_text("\n".join(lines) + "\n")
+
+
 def write_folder(folder, extra=None):
     """Clean settling in every run, with the given waveforms added to the named ones."""
     extra = extra or {}
     for name in RUNS:
         volts = decline() if name == "dark" else settling()
         write_run(folder / f"kick_{name}.dat", volts + extra.get(name, 0.0))
+    write_log(folder)
     return folder
 
 
@@ -173,6 +184,43 @@ def test_bad_run_fails(tmp_path, capsys, spoil, message):
     assert "kick_out_10n.dat" in error and message in error
 
 
+def without(name):
+    return {key: value for key, value in PRINTED.items() if key != name}
+
+
+@pytest.mark.parametrize("printed, extra_lines, message", [
+    (without("left_dim_mv"), (), "no value printed for left_dim_mv"),
+    (without("recovery_1n_us"), (), "no value printed for recovery_1n_us"),
+    ({**PRINTED, "kick_dim_mv": ""}, (), "unparsed value for kick_dim_mv"),
+    ({**PRINTED, "left_bright_mv": "0.03x"}, (), "unparsed value for left_bright_mv"),
+    ({**PRINTED, "left_dim_mv": "nan"}, (), "unparsed value for left_dim_mv"),
+    (PRINTED, ("left_dim_mv = 8.5",), "left_dim_mv printed twice"),
+    (PRINTED, ("Error: measure  peak  max(TRIG) : no such vector as 'v(outt)'",), ":7: ngspice error"),
+    ({**PRINTED, "recovery_1n_us": "-362.512"}, (), "recovery_1n_us = -362.512, expected above zero"),
+    ({**PRINTED, "kick_bright_mv": "0"}, (), "kick_bright_mv = 0, expected above zero"),
+])
+def test_bad_printed_figure_fails(tmp_path, capsys, printed, extra_lines, message):
+    write_folder(tmp_path)
+    write_log(tmp_path, printed, extra_lines)
+    assert measure.main(["kick", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "run.log" in error and message in error
+
+
+def test_missing_run_log_fails(tmp_path, capsys):
+    write_folder(tmp_path)
+    (tmp_path / measure.KICK_LOG).unlink()
+    assert measure.main(["kick", str(tmp_path)]) == 1
+    assert "run log not found" in capsys.readouterr().err
+
+
+def test_negative_left_is_a_figure(tmp_path):
+    # OUT may settle from below, so only the kicks and the recovery must be positive
+    write_folder(tmp_path)
+    write_log(tmp_path, {**PRINTED, "left_dim_mv": "-8.91823"})
+    assert measure.kick(tmp_path)["ring_mv"] < 0.1
+
+
 def test_headless_file_fails(tmp_path):
     path = write_run(tmp_path / "kick_dark.dat", decline())
     path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
@@ -183,21 +231,27 @@ def test_headless_file_fails(tmp_path):
 # ------------------------------------------------------------------
 # the bench itself at tt
 # ------------------------------------------------------------------
-def test_bench_runs_at_tt(tmp_path):
-    for folder in ("templates", "sizing"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    cli.netlist(tmp_path, tmp_path / "build")
-    cell = (tmp_path / "build" / "cells" / "receptor.spice").read_text()
-    bench = (tmp_path / "build" / "benches" / "kick.sp").read_text().splitlines()
+def test_bench_runs_at_tt(rendered_project, tmp_path):
+    build = rendered_project / "build"
+    cell = (build / "cells" / "receptor.spice").read_text()
+    bench = (build / "benches" / "kick.sp").read_text().splitlines()
 
     # models after the title line, the cell in place of its include
     include = bench.index(".include ../cells/receptor.spice")
     deck = [bench[0], corners.header("tt"), *bench[1:include], cell, *bench[include + 1:]]
     run = tmp_path / "run"
-    buffer_case = spice.run("\n".join(deck) + "\n", run,
-                            ["kick_dim_mv", "left_dim_mv", "kick_bright_mv", "left_bright_mv"])
-    assert 10 < buffer_case["kick_dim_mv"] < 100
+    printed = spice.run("\n".join(deck) + "\n", run, list(measure.KICK_PRINTED))
 
-    figures = measure.kick(run)
+    # the post reads the run log that signoff writes as run.log
+    figures = measure.kick(run, log="ngspice.log")
     assert list(figures) == ["ring_mv"] + [f"ring_{name}_mv" for name in RUNS]
     assert all(math.isfinite(value) for value in figures.values())
+    assert figures["ring_mv"] < spec_row("receptor_ring")["max"]
+
+    # schematic at tt: 1 fC on about 22 fF of OUT, most of it left at
+    # 160 pA and almost none at 1 nA, and a recovery of hundreds of us
+    assert 20 < printed["kick_dim_mv"] < 80
+    assert 20 < printed["kick_bright_mv"] < 80
+    assert 2 < printed["left_dim_mv"] < 20
+    assert abs(printed["left_bright_mv"]) < 0.5
+    assert 50 < printed["recovery_1n_us"] < 2000

@@ -67,3 +67,23 @@ def test_value_not_finite(tmp_path):
     deck = DIVIDER.format(extra='echo "gain = nan"')
     with pytest.raises(spice.SpiceError, match="unparsed value for gain"):
         spice.run(deck, tmp_path / "run", ["vout", "gain"])
+
+
+@pytest.mark.parametrize("first, second", [("2.5", "2.6"), ("2.6", "2.5")])
+def test_value_printed_twice_differently(tmp_path, first, second):
+    deck = DIVIDER.format(extra=f'echo "gain = {first}"\necho "gain = {second}"')
+    with pytest.raises(spice.SpiceError, match="gain printed twice, as .* and "):
+        spice.run(deck, tmp_path / "run", ["vout", "gain"])
+
+
+def test_value_printed_twice_alike(tmp_path):
+    deck = DIVIDER.format(extra='echo "gain = 2.5"\necho "gain = 2.50"')
+    values = spice.run(deck, tmp_path / "run", ["vout", "gain"])
+    assert values["gain"] == 2.5
+
+
+def test_parse_keeps_order_of_disagreement():
+    with pytest.raises(spice.SpiceError, match="as 1 and 3"):
+        spice.parse_values(["gain = 1", "gain = 3"], ["gain"], "deck.sp")
+    with pytest.raises(spice.SpiceError, match="as 3 and 1"):
+        spice.parse_values(["gain = 3", "gain = 1"], ["gain"], "deck.sp")

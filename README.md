@@ -38,6 +38,9 @@ targets, listed below.
 | `rungm stack` | | the feedback-stack model from the tables at every corner |
 | `rungm stack --check` | `check-stack` | the model against ngspice at 10 pA, 1 nA and 100 nA, failing past 2% of V2 |
 
+`netlist` and `layout` stop with one line on a sizing file that holds an
+unknown key or device, a size or bias that is not a positive number, or a
+pnp other than the kit's pnp_05v5 W0p68L0p68 and W3p40L3p40.
 `--corner` limits `tables` and `stack` to one corner and can be repeated.
 `python3 -m rungm.benchmark` times the tables as `rungm tables` runs them
 against one ngspice process a sweep. It is not part of `make test`.
@@ -45,7 +48,8 @@ against one ngspice process a sweep. It is not part of `make test`.
 ## 2. Tools
 
 The project needs these tools of the machine image on PATH, and the kit in
-`$PDK_ROOT/sky130A`:
+`$PDK_ROOT/sky130A`. PDK_ROOT comes from the environment, and `.ci/run`
+stops when it is not set:
 
 | tool      | used for |
 |-----------|----------|
@@ -70,7 +74,7 @@ needs a stand-in.
 | `sizing/`    | hand sizing read by the templates |
 | `templates/` | Jinja2 templates of cells, benches and layout scripts |
 | `signoff/`   | sign-off configuration, the locked specification and the pending list |
-| `tests/`     | pytest, with own inputs in `cases/` and fault patches in `faults/` |
+| `tests/`     | pytest, with own inputs in `cases/` (each generated case beside its generator) and fault patches in `faults/` |
 | `doc/`       | the design review table, the receptor's design notes, and the device tables and stack model |
 
 Everything under `build/` is generated and never committed.
