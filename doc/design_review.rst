@@ -252,11 +252,12 @@ are not known here.
 4. Review of the stability change
 =================================
 
-The stability rows, the compensation and the sizing that follows were
-reviewed by hand calculation against the specification and the plan. The
-findings are listed below. The figures of their failing cases are the
-hand calculations of Design review of the architecture, section 4, under
-the same finding number. The covers name their own runs (section 6).
+Design review of the architecture, section 4, holds the findings of a
+hand calculation of the stability rows, the compensation and the sizing
+that follows, against the specification and the plan. They are listed
+below under the same finding numbers, and the figures of their failing
+cases are those hand calculations. The covers name their own runs
+(section 6).
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,6 @@ CAP_FIELDS = ("type", "w", "l", "count")
 # nfet check loops for ever once w and l both pass 28 um.
 MIM_SIDE_LEAST  = 2.0
 MIM_SIDE_MOST   = 30.0
-NFET_W_LEAST    = 0.42
 NFET_SIDES_MOST = 28.0
 
 # The nfet capacitor's gate stub runs down its channel between the
@@ -103,14 +102,7 @@ def check_fets(path, fets):
         raise SizingError(f"{path}: no entry for fet {' '.join(missing)}")
 
     for name, device in fets.items():
-        if not isinstance(device, dict):
-            raise SizingError(f"{path}: fet {name} is not a table")
-        for field in FET_FIELDS:
-            if field not in device:
-                raise SizingError(f"{path}: fet {name} has no '{field}'")
-        for field in device:
-            if field not in FET_FIELDS:
-                raise SizingError(f"{path}: fet {name} has an unknown key {shown(field)}")
+        check_fields(path, f"fet {name}", device, FET_FIELDS)
         if device["type"] not in FET_TYPES:
             raise SizingError(f"{path}: fet {name} has type {shown(device['type'])}, not {' or '.join(FET_TYPES)}")
         for field in ("w", "l"):
@@ -124,6 +116,17 @@ def check_fets(path, fets):
                                   f"below the kit's least {field} of {FET_LEAST[field]} um")
 
 
+def check_fields(path, label, entry, fields):
+    if not isinstance(entry, dict):
+        raise SizingError(f"{path}: {label} is not a table")
+    for field in fields:
+        if field not in entry:
+            raise SizingError(f"{path}: {label} has no '{field}'")
+    for field in entry:
+        if field not in fields:
+            raise SizingError(f"{path}: {label} has an unknown key {shown(field)}")
+
+
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -134,14 +137,7 @@ def check_caps(path, caps):
     for name, cap in caps.items():
         if name not in CAP_TYPES:
             raise SizingError(f"{path}: cap {name} is not one of {', '.join(CAP_TYPES)}")
-        if not isinstance(cap, dict):
-            raise SizingError(f"{path}: cap {name} is not a table")
-        for field in CAP_FIELDS:
-            if field not in cap:
-                raise SizingError(f"{path}: cap {name} has no '{field}'")
-        for field in cap:
-            if field not in CAP_FIELDS:
-                raise SizingError(f"{path}: cap {name} has an unknown field '{field}'")
+        check_fields(path, f"cap {name}", cap, CAP_FIELDS)
 
         kind = cap["type"]
         if name == "CB" and kind == "nfet":
@@ -164,9 +160,9 @@ def check_caps(path, caps):
                 raise SizingError(f"{path}: cap {name} is a MIM of {width} x {length} um; "
                                   f"the kit draws {MIM_SIDE_LEAST} to {MIM_SIDE_MOST} um a side")
         else:
-            if width < NFET_W_LEAST or length < NFET_CAP_L_LEAST:
+            if width < FET_LEAST["w"] or length < NFET_CAP_L_LEAST:
                 raise SizingError(f"{path}: cap {name} is an nfet of w {width} l {length} um; "
-                                  f"it needs w >= {NFET_W_LEAST} and l >= {NFET_CAP_L_LEAST}")
+                                  f"it needs w >= {FET_LEAST['w']} and l >= {NFET_CAP_L_LEAST}")
             if width > NFET_SIDES_MOST and length > NFET_SIDES_MOST:
                 raise SizingError(f"{path}: cap {name} is an nfet over {NFET_SIDES_MOST} um in both w and l, "
                                   f"which the kit's generator cannot draw")

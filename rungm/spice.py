@@ -23,6 +23,10 @@ ERROR_LINE = re.compile(
 )
 
 
+# a rendered bench names its cell by this include, which signoff replaces
+CELL_INCLUDE = ".include ../cells/"
+
+
 class SpiceError(Exception):
     pass
 
@@ -56,6 +60,17 @@ def run(deck, folder, names, seed=1, executable="ngspice"):
         if ERROR_LINE.search(line):
             raise SpiceError(f"{path}: ngspice error: {line.strip()}")
     return parse_values(output, names, path)
+
+
+def schematic_deck(bench, cell, header):
+    """Bench as signoff runs it on the schematic, the models after its title and the cell at its include."""
+    lines = bench.splitlines()
+    includes = [number for number, line in enumerate(lines) if line.startswith(CELL_INCLUDE)]
+    if len(includes) != 1:
+        raise SpiceError(f"the bench has {len(includes)} lines '{CELL_INCLUDE}...', expected exactly one")
+    include = includes[0]
+    deck = [lines[0], header.rstrip("\n"), *lines[1:include], cell.rstrip("\n"), *lines[include + 1:]]
+    return "\n".join(deck) + "\n"
 
 
 def parse_values(output, names, path):

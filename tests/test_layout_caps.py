@@ -107,6 +107,8 @@ def test_layout_script_lists_capacitors(project):
     (CB_MIM.replace("count = 3", "count = 1.5"), "count that is not a whole number"),
     (CB_MIM.replace("cap.CB", "cap.CX"), "cap CX is not one of CB, CG"),
     (CB_MIM.replace("count = 3", "cout  = 3"), "has no 'count'"),
+    (CB_MIM + "side  = 2\n", "cap CB has an unknown key 'side'"),
+    (CG_NFET.replace("w     = 10.0", "w     = 0.41"), "w >= 0.42"),
     (CB_MIM.replace("w     = 30.0", "w     = 31.0"), "2.0 to 30.0 um a side"),
     (CG_NFET.replace("l     = 4.0", "l     = 0.15"), "l >= 0.5"),
     (CG_NFET.replace("w     = 10.0\nl     = 4.0", "w     = 29.0\nl     = 29.0"), "both w and l"),

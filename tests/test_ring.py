@@ -234,13 +234,10 @@ def test_headless_file_fails(tmp_path):
 def test_bench_runs_at_tt(rendered_project, tmp_path):
     build = rendered_project / "build"
     cell = (build / "cells" / "receptor.spice").read_text()
-    bench = (build / "benches" / "kick.sp").read_text().splitlines()
-
-    # models after the title line, the cell in place of its include
-    include = bench.index(".include ../cells/receptor.spice")
-    deck = [bench[0], corners.header("tt"), *bench[1:include], cell, *bench[include + 1:]]
+    bench = (build / "benches" / "kick.sp").read_text()
     run = tmp_path / "run"
-    printed = spice.run("\n".join(deck) + "\n", run, list(measure.KICK_PRINTED))
+    deck = spice.schematic_deck(bench, cell, corners.header("tt"))
+    printed = spice.run(deck, run, list(measure.KICK_PRINTED))
 
     # the post reads the run log that signoff writes as run.log
     figures = measure.kick(run, log="ngspice.log")

@@ -87,3 +87,24 @@ def test_parse_keeps_order_of_disagreement():
         spice.parse_values(["gain = 1", "gain = 3"], ["gain"], "deck.sp")
     with pytest.raises(spice.SpiceError, match="as 3 and 1"):
         spice.parse_values(["gain = 3", "gain = 1"], ["gain"], "deck.sp")
+
+
+BENCH = """* bench title
+.include ../cells/divider.spice
+V1 in 0 1.8
+.end
+"""
+
+
+def test_schematic_deck_places_models_and_cell():
+    deck = spice.schematic_deck(BENCH, ".subckt divider a b\n.ends\n", "* tt\n.temp 27\n").splitlines()
+    assert deck == ["* bench title", "* tt", ".temp 27", ".subckt divider a b", ".ends", "V1 in 0 1.8", ".end"]
+
+
+@pytest.mark.parametrize("bench, count", [
+    (BENCH.replace(".include ../cells/divider.spice\n", ""), 0),
+    (BENCH.replace(".include ../cells/divider.spice", ".include ../cells/divider.spice\n.include ../cells/other.spice"), 2),
+])
+def test_schematic_deck_needs_one_cell_include(bench, count):
+    with pytest.raises(spice.SpiceError, match=f"the bench has {count} lines"):
+        spice.schematic_deck(bench, "", "")

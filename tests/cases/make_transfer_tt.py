@@ -16,7 +16,7 @@ OUTPUT  = Path(__file__).resolve().parent / "transfer_tt.dat"
 
 # the files that set the figures
 SOURCES = ("templates/cells/receptor.spice.j2", "templates/benches/transfer.sp.j2",
-           "sizing/receptor.toml", "rungm/corners.py")
+           "sizing/receptor.toml", "rungm/corners.py", "rungm/spice.py")
 
 
 def commit():
@@ -33,13 +33,9 @@ def simulate(folder):
     build = folder / "build"
     cli.netlist(ROOT, build)
     cell = (build / "cells" / "receptor.spice").read_text()
-    bench = (build / "benches" / "transfer.sp").read_text().splitlines()
-
-    # models after the title line, the cell in place of its include
-    include = bench.index(".include ../cells/receptor.spice")
-    deck = [bench[0], corners.header("tt"), *bench[1:include], cell, *bench[include + 1:]]
+    bench = (build / "benches" / "transfer.sp").read_text()
     run = folder / "run"
-    spice.run("\n".join(deck) + "\n", run, ["points"])
+    spice.run(spice.schematic_deck(bench, cell, corners.header("tt")), run, ["points"])
     return (run / "transfer.dat").read_text()
 
 
