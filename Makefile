@@ -4,46 +4,80 @@
 PYTHON  ?= python3
 RUNGM    = $(PYTHON) -m rungm.cli
 CONFIG   = signoff/frontend.toml
+TOOLS    = ngspice magic netgen klayout signoff
+
+export PDK ?= sky130A
 
 # each stage prints its elapsed time
 timed = t0=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s"; exit $$status
 
-.PHONY: all setup netlist layout tables plots check-stack signoff test pytest clean
+.PHONY: all tools setup netlist layout tables plots check-stack signoff test pytest clean
 
 all: check-stack signoff
+
+# ------------------------------------------------------------------
+# Tools and the kit
+# ------------------------------------------------------------------
+tools:
+	@for tool in $(TOOLS); do \
+		command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH"; exit 1; }; \
+	done
+	@[ -n "$$PDK_ROOT" ] || { echo "make: PDK_ROOT is not set; export it as the folder that holds the $(PDK) kit"; exit 1; }
+	@[ -d "$$PDK_ROOT/$(PDK)" ] || { echo "make: no $(PDK) kit under $$PDK_ROOT"; exit 1; }
+
+# ------------------------------------------------------------------
+# Python package
+# ------------------------------------------------------------------
+# The install is editable, so the rungm command runs this tree.  An
+# install made from another copy of the project is made again here.
+INSTALLED := $(shell cd / && $(PYTHON) -c 'import os, rungm; print(os.path.realpath(rungm.__path__[0]))' 2>/dev/null)
+ifneq ($(INSTALLED),$(realpath rungm))
+.PHONY: build/.setup
+endif
 
 setup: build/.setup
 
 build/.setup: pyproject.toml
-	@$(call timed,setup,$(PYTHON) -m pip install --quiet --disable-pip-version-check '.[test]')
+	@$(call timed,setup,$(PYTHON) -m pip install --quiet --disable-pip-version-check --editable '.[test]')
 	@mkdir -p build && touch $@
 
+# ------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------
 netlist: setup
 	@$(call timed,netlist,$(RUNGM) netlist)
 
-layout: setup
+layout: tools setup
 	@$(call timed,layout,$(RUNGM) layout)
 
-# tables are remade when the sweeps or the model headers change
+# Tables are made again when the sweeps or the model headers change,
+# and when a table file is missing or cut.
 TABLES = build/tables/.done
 
-$(TABLES): build/.setup rungm/tables.py rungm/corners.py rungm/spice.py
+ifneq ($(shell $(RUNGM) tables --status >/dev/null 2>&1 && echo complete),complete)
+.PHONY: $(TABLES)
+endif
+
+$(TABLES): build/.setup rungm/tables.py rungm/corners.py rungm/spice.py | tools
 	@$(call timed,tables,$(RUNGM) tables)
 	@touch $@
 
 tables: $(TABLES)
 
-plots: setup
+plots: tools setup
 	@$(call timed,plots,$(RUNGM) tables --plot)
 
 check-stack: $(TABLES)
 	@$(call timed,check-stack,$(RUNGM) stack --check)
 
-signoff: netlist layout $(TABLES)
+signoff: tools netlist layout $(TABLES)
 	@$(call timed,signoff,signoff run $(CONFIG))
 
-pytest: setup
+# ------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------
+pytest: tools setup
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
 test: pytest check-stack signoff

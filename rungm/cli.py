@@ -2,6 +2,7 @@
 # cli.py    the rungm command
 # ------------------------------------------------------------------
 import argparse
+import importlib.metadata
 import os
 import shutil
 import subprocess
@@ -92,6 +93,32 @@ def build_tables(root, build, corner_names, plot):
     return written
 
 
+def table_status(build, corner_names):
+    found = tables.problems(build / "tables", corner_names)
+    for line in found:
+        print(f"rungm: {line}")
+    if not found:
+        print(f"rungm: tables of {', '.join(corner_names)} complete")
+    return not found
+
+
+def version():
+    """Version and the folder the package runs from, so that an old installed copy shows."""
+    try:
+        number = importlib.metadata.version("rungm")
+    except importlib.metadata.PackageNotFoundError:
+        number = "not installed"
+    return f"rungm {number} ({Path(__file__).resolve().parent})"
+
+
+class PrintVersion(argparse.Action):
+    """argparse's own version action wraps a long folder name over two lines."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        print(version())
+        parser.exit()
+
+
 def receptor_netlist(root, build):
     return render.render("cells/receptor.spice.j2", build / "stack" / "receptor.spice", root, **sizing_context(root))
 
@@ -126,12 +153,16 @@ def stack_model(root, build, corner_names, run_check):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rungm")
     parser.add_argument("--root", default=".", help="project root")
+    parser.add_argument("--version", action=PrintVersion, nargs=0,
+                        help="print the version and the package folder, and exit")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist", help="render cell netlists and benches")
     commands.add_parser("layout", help="render layout scripts and run Magic")
     table_command = commands.add_parser("tables", help="device tables at every sign-off corner")
     table_command.add_argument("--corner", action="append", help="one corner (repeatable); default all")
     table_command.add_argument("--plot", action="store_true", help="also write plots into build/plots")
+    table_command.add_argument("--status", action="store_true",
+                               help="list missing or cut tables and build nothing; exit 1 if any")
     stack_command = commands.add_parser("stack", help="feedback-stack model with body effect")
     stack_command.add_argument("--corner", action="append", help="one corner (repeatable); default all")
     stack_command.add_argument("--check", action="store_true", help="compare V2 with ngspice at three currents")
@@ -147,6 +178,10 @@ def main(argv=None):
             written = netlist(root, build)
         elif arguments.command == "layout":
             written = layout(root, build)
+        elif arguments.command == "tables" and arguments.status:
+            if arguments.plot:
+                raise RuntimeError("--status builds nothing, so it takes no --plot")
+            return 0 if table_status(build, corner_names) else 1
         elif arguments.command == "tables":
             written = build_tables(root, build, corner_names, arguments.plot)
         else:

@@ -372,6 +372,19 @@ def read_csv(path, columns):
     return frame
 
 
+def problems(folder, corner_names=None):
+    """What keeps the tables of each corner from loading, one line a file."""
+    found = []
+    for corner in corner_names or corners.CORNERS:
+        corner_settings(corner)
+        for path, columns in ((fet_path(folder, corner), FET_COLUMNS), (pnp_path(folder, corner), PNP_COLUMNS)):
+            try:
+                read_csv(path, columns)
+            except TableError as error:
+                found.append(str(error))
+    return found
+
+
 class Tables:
     """Tables of the sign-off corners, looked up by interpolation only."""
 

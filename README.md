@@ -20,11 +20,21 @@ On a fresh machine, from the project's root:
 
 | command     | does |
 |-------------|------|
-| `make`      | installs the Python package, renders every netlist, bench and layout from source, and runs `signoff run signoff/frontend.toml` |
-| `make test` | the same set-up, the pytest suite, then the same sign-off run |
+| `make`      | checks the tools and the kit, installs the Python package, builds the device tables, runs the stack check, renders every netlist, bench and layout from source, and runs `signoff run signoff/frontend.toml` |
+| `make test` | the same, with the pytest suite after the tool check and the install |
 
-Both print the elapsed time of each stage. `.ci/run` calls `make test` and
-prints `signoff/pending`.
+Both stop first, with one line, when a tool of section 2 is not on PATH,
+PDK_ROOT is not set or the kit is missing. Both print the elapsed time of
+each stage, so the last line of `make` is `stage signoff: N s`, and the
+verdict of `signoff run` is the line above it. `.ci/run` calls
+`make test` and prints `signoff/pending`.
+
+The package is installed in editable form, so the `rungm` command runs
+the code of this tree, and `rungm --version` names the folder it runs
+from. An install made from another copy of the project is made again by
+the next `make`. The tables are made again when their sweeps change and
+when a table file is missing or cut (`rungm tables --status` lists such
+files). pip builds the package outside `build/`.
 
 The stages can also be run one at a time, as `rungm` commands or make
 targets, listed below.
@@ -35,6 +45,7 @@ targets, listed below.
 | `rungm layout` | `layout` | renders the layout scripts and runs Magic |
 | `rungm tables` | `tables` | device tables of nfet_01v8, pfet_01v8 and pnp_05v5 at tt, ss, ff and ff 85 C into `build/tables` |
 | `rungm tables --plot` | `plots` | the same, and gm/ID and stack plots into `build/plots` |
+| `rungm tables --status` | | lists missing or cut tables, builds nothing |
 | `rungm stack` | | the feedback-stack model from the tables at every corner |
 | `rungm stack --check` | `check-stack` | the model against ngspice at 10 pA, 1 nA and 100 nA, failing past 2% of V2 |
 
@@ -48,8 +59,8 @@ against one ngspice process a sweep. It is not part of `make test`.
 ## 2. Tools
 
 The project needs these tools of the machine image on PATH, and the kit in
-`$PDK_ROOT/sky130A`. PDK_ROOT comes from the environment, and `.ci/run`
-stops when it is not set:
+`$PDK_ROOT/sky130A`. PDK_ROOT comes from the environment, and `make` stops
+when it is not set:
 
 | tool      | used for |
 |-----------|----------|
@@ -60,7 +71,14 @@ stops when it is not set:
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending` with its reason, and the block is not signed off.
+`signoff/pending` with its reason, and the block is not signed off. These
+are the last line that `signoff run` prints, which `make` follows with its
+own timing line.
+
+The lock check of `signoff run` compares the locked specification and
+pending rows with the shared lock in `../shared/lock`, beside the
+project's folder. In a clone without that folder beside it the check
+reports that nothing was compared, and it is then not applicable.
 
 The Python package imports numpy, scipy, pandas, matplotlib and jinja2,
 and its tests use pytest. All of them are installed from PyPI, so none
