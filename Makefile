@@ -38,7 +38,7 @@ endif
 
 setup: build/.setup
 
-build/.setup: pyproject.toml
+build/.setup: pyproject.toml | tools
 	@$(call timed,setup,$(PYTHON) -m pip install --quiet --disable-pip-version-check --editable '.[test]')
 	@mkdir -p build && touch $@
 

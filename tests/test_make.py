@@ -95,13 +95,15 @@ def test_every_tool_present_passes(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("goal", ["test", "all", "tables", "layout", "pytest"])
+@pytest.mark.parametrize("goal", ["test", "all", "tables", "check-stack", "layout", "netlist", "pytest", "signoff"])
 def test_the_tool_check_comes_first(goal):
-    result = subprocess.run([MAKE, "--no-print-directory", "-n", "-C", str(ROOT), goal],
+    # -W takes pyproject.toml as new, as in a fresh clone, so the install is planned too
+    result = subprocess.run([MAKE, "--no-print-directory", "-n", "-W", "pyproject.toml", "-C", str(ROOT), goal],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines and lines[0].startswith("for tool in ngspice magic netgen klayout signoff")
+    assert any("pip install" in line for line in lines[1:])
 
 
 # ------------------------------------------------------------------
