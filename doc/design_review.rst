@@ -15,7 +15,7 @@ severity, the fix and the test or run that covers it. A test that belongs
 to a later part is marked as not built, with the pending row that holds it.
 The figures of the failing cases are the hand calculations of Design
 review of the architecture, section 1, under the same finding number.
-Figures of the covers name their run, R1 to R7, as listed in section 6.
+Figures of the covers name their run, R1 to R8, as listed in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ which holds V2 within 2% at three currents and every corner, and is a
 command fault in ``signoff run``. An agreement on alpha alone would not
 catch it. Under the fault the model moves V2 by -10.1 to -13.0% at the
 three check currents of every corner, except at 10 pA at ff_hot, where it
-moves by -4.0%. The slope from 100 pA to 100 nA falls by 8.3 to 10.0%
+moves by -3.59%. The slope from 100 pA to 100 nA falls by 8.3 to 10.0%
 (R7).
 
 2. Cases of the second review
@@ -230,14 +230,16 @@ are not known here.
      - blocker
      - A loop bench at every decade on the extracted netlist, a ring
        bench, and the binding rows ``receptor_stability`` (45 degrees)
-       and ``receptor_ring`` (1 mV). The loop is compensated with 5.5 pF
-       of MIM on PHOTO and a 0.68 pF nfet capacitor on g, the gain-stage
-       pair and load are made smaller, and its tail runs at 10 nA.
+       and ``receptor_ring`` (1 mV). The loop is compensated with three
+       30 x 30 um MIM units on PHOTO (5.45 pF) and a 10 / 9 um nfet
+       capacitor on g (0.65 to 0.69 pF), the gain-stage pair and load are
+       made smaller, and its tail is lengthened to 4 um (13.5 nA against
+       19.7 nA at 1 nA). These figures are at tt (R8).
      - ``loop`` and ``kick`` benches in ``signoff run`` at every corner:
        least margin 60.81 degrees at ff_hot and ring at most 0.0051 mV
        (R1). On the landed receptor the same benches read no margin at
        10 pA at tt, ss and ff (a phase lead of +139.2 to +139.9 degrees
-       at the crossing), -32.4 degrees at ff_hot, and rings of 430.5 to
+       at the crossing), -32.38 degrees at ff_hot, and rings of 430.5 to
        446.3 mV (R4).
    * - 11
      - ngspice's default gmin of 1e-12 S across the reverse-biased
@@ -402,11 +404,21 @@ an older commit was repeated on a clone of that commit.
    * - R6
      - ``python3 -m rungm.loopmodel --corner C 1e-11 1e-8`` and
        ``python3 -m rungm.loop --schematic build/cells/receptor.spice
-       --corner C``
+       --corner C --dir build/loop/C``, with C the corner
      - tt and ff_hot, schematic
-     - commit d05e044 (rungm log receptor, section 2.2)
+     - commit b7418e6, the design of d05e044 (rungm log receptor,
+       section 2.2)
    * - R7
-     - ``python3 -m rungm.cli stack``, with and without
-       ``tests/faults/stack_no_body_effect.patch``
-     - tt, ss, ff, ff_hot, model
-     - tables of commit 5c83eb7
+     - ``python3 -m rungm.cli stack`` and
+       ``python3 -m rungm.cli stack --check``, each with and without
+       ``tests/faults/stack_no_body_effect.patch`` applied to a copy
+     - tt, ss, ff, ff_hot, model and the netlisted MN1 and MN2
+     - commit b7418e6, after ``python3 -m rungm.cli tables``
+   * - R8
+     - operating points of the receptor netlist with the model header of
+       ``rungm.corners``, gmin 1e-15 S and IBIAS of the sizing file,
+       reading the drain current of every fet at 1 nA and the values of
+       the MIM and nfet capacitors at 10 pA and 10 nA
+     - tt, schematic
+     - commit b7418e6, and b7418e6 with ``sizing/receptor.toml`` of
+       c142d4a

@@ -16,8 +16,9 @@ every sweep of that corner in its control script and writes the vectors
 with ``wrdata``. The four corners run side by side, one ngspice thread
 each. Each corner gives two CSV files in ``build/tables``, whose first
 line holds the row count so that a cut file fails to load. The sweeps set
-abstol to 1e-16 A, because each point starts from the last and the default
-of 1 pA leaves currents of a few pA up to 15% low.
+abstol to 1e-16 A, because each point starts from the last. With the
+default of 1 pA the fet currents between 1 and 10 pA come out up to 15.7%
+low, and those between 10 and 100 pA up to 5.9% low (T4).
 
 The corners are listed below.
 
@@ -81,31 +82,38 @@ models make a figure between two lengths meaningless.
 2. Run time
 ===========
 
-The run times of ``python3 -m rungm.cli tables`` at all four corners,
-taken while this file was written, are listed below. With two cores
-the four processes share them, so every corner takes twice as long.
+The run times of ``python3 -m rungm.cli tables`` at all four corners on
+two cores are listed below (T1). The four processes share the two cores,
+so every corner takes about twice as long as on 8 cores, where the
+benchmark report gives 8.8 s for the same sweeps run one process a corner
+(T2).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - machine
+   * - run on two cores
      - each corner (s)
      - all four (s)
-   * - 8 cores
-     - 7.7 to 8.2
-     - 8.5
-   * - 2 cores (``taskset -c 0,1``)
-     - 17.5 to 18.0
-     - 18.0
+   * - first
+     - 16.9 to 18.7
+     - 18.8
+   * - second
+     - 16.8 to 17.7
+     - 17.7
+   * - third
+     - 18.0 to 18.2
+     - 18.3
 
 ``python3 -m rungm.benchmark`` runs the same sweeps once as
 ``rungm tables`` does and once as one ngspice process a sweep (48
 processes), both with four workers in one invocation, and checks that the
 two give identical tables. Its report is committed beside this document,
 with the command that made it. In its run on 8 cores, one process a corner
-took 8.8 s and one process a sweep 49.3 s, a ratio of 5.63, because every
-process spends about 4 s loading the model library.
+took 8.8 s and one process a sweep 49.3 s, a ratio of 5.63 (T2). Every
+process first loads the model library, which takes 3.6 to 3.7 s on its
+own (T3). The 44 loads more on four workers add about
+44 x 3.65 s / 4 = 40 s, which is the difference of 40.5 s.
 
 3. Feedback-stack model
 =======================
@@ -122,8 +130,8 @@ ln(ID / (1 - exp(-VGS / UT))), which is straight in weak inversion, and
 interpolating linearly between the 50 mV steps of VSB.
 
 Without body effect V2 would be exactly twice V1. The figures of the
-model are listed below (``python3 -m rungm.cli stack``). The slopes are
-least-squares fits from 100 pA to 100 nA.
+model are listed below (``python3 -m rungm.cli stack``, T5). The slopes
+are least-squares fits from 100 pA to 100 nA.
 
 .. list-table::
    :header-rows: 1
@@ -166,11 +174,12 @@ least-squares fits from 100 pA to 100 nA.
      - 1.112
 
 As a hand cross-check, V2 - 2 V1 at tt is 31, 70 and 100 mV at 10 pA,
-1 nA and 100 nA, while the grid sweep gives a rise of vth of 25, 65 and
-102 mV when VSB goes from 0 to V1.
+1 nA and 100 nA (T5). Over the same currents vth of the grid sweep rises
+by 25, 65 and 102 mV when VSB goes from 0 to V1 (T6).
 
 At ff_hot below about 100 pA the stack carries mostly its own
-subthreshold leakage at VGS near zero, and V2 falls to 23 mV at 10 pA.
+subthreshold leakage at VGS near zero, and V2 falls to 23 mV at 10 pA
+(T5).
 The model follows ngspice there as well, because the diode sweep holds
 the same devices at the same bias.
 
@@ -186,7 +195,7 @@ differs from ngspice by more than 2% of V2 at any point. The check runs in
 ``stack: FAIL <corner> at <current>``.
 
 The errors are listed below (model minus ngspice, as a share of ngspice,
-from ``python3 -m rungm.cli stack --check``).
+from ``python3 -m rungm.cli stack --check``, T5).
 
 .. list-table::
    :header-rows: 1
@@ -214,11 +223,12 @@ from ``python3 -m rungm.cli stack --check``).
      - -0.00%
 
 The fault ``stack_no_body_effect`` looks the upper device up at VSB = 0,
-so V2 becomes twice V1. It moves V2 by -10 to -13% at every corner except
-ff_hot at 10 pA (-3.6%), and ``signoff run`` counts it caught by the line
-``stack: FAIL tt at 1 nA``. The same fault moves the V2 slope by only
-about 9% (188.0 against 172.0 mV/decade at tt), so an agreement of 20% on
-alpha alone would not catch it, as design review section 2 states.
+so V2 becomes twice V1. It moves V2 by -10.1 to -13.0% at every corner
+except ff_hot at 10 pA, where it moves by -3.59% (T7). ``signoff run``
+counts it caught by the line ``stack: FAIL tt at 1 nA``. The same fault
+lowers the V2 slope at tt by only 8.5% (172.0 against 188.0 mV/decade,
+T7 and T5), so an agreement of 20% on alpha alone would not catch it, as
+design review section 2 states.
 
 5. Plots
 ========
@@ -228,3 +238,62 @@ against ID/W of each fet at tt, VDS of 0.9 V and VSB of 0 for every
 length, and the stack's V2 against current at every corner, model and
 ngspice points, with V1 and twice V1 at tt as in the paper's figure of
 the feedback element.
+
+6. Runs behind the figures
+==========================
+
+The runs that made the figures of this document are listed below. T1
+and T4 to T7 were made on a clone of commit b7418e6, whose tables, stack
+model and receptor netlist are those described here. The timed runs T1
+and T3 were made on a machine of 8 cores and bound with ``taskset`` to
+the cores named in their commands, on which no other run was placed
+meanwhile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 22 22
+
+   * - run
+     - command
+     - corners, netlist
+     - design
+   * - T1
+     - ``taskset -c 6,7 python3 -m rungm.cli tables``, three times in a
+       row, with the times that it prints
+     - tt, ss, ff, ff_hot, device decks
+     - commit b7418e6
+   * - T2
+     - ``python3 -m rungm.benchmark --output doc/tables_benchmark.txt``
+       (the committed report, which gives its own run)
+     - tt, ss, ff, ff_hot, device decks
+     - commit f8afc9b
+   * - T3
+     - ``taskset -c 6 ngspice -b`` on a deck that loads
+       ``sky130.lib.spice`` at tt and runs the operating point of one
+       nfet_01v8, three times, timed by ``/usr/bin/time``
+     - tt, one device
+     - the kit alone
+   * - T4
+     - the deck of ``rungm.tables.corner_deck`` at each corner, run once
+       as written and once with ``abstol=1e-16`` removed, and the fet
+       currents of the two compared point by point (worst at tt between
+       1 and 10 pA and at ff between 10 and 100 pA, none at ff_hot)
+     - tt, ss, ff, ff_hot, device decks
+     - commit b7418e6
+   * - T5
+     - ``python3 -m rungm.cli stack`` and
+       ``python3 -m rungm.cli stack --check``
+     - tt, ss, ff, ff_hot, model and the netlisted MN1 and MN2
+     - commit b7418e6, tables of T1
+   * - T6
+     - ``Tables.point`` of nfet_01v8 10/1 at tt, vth at the bias of the
+       upper device with VSB of 0 and of V1 from T5, interpolated between
+       the 0.2 V steps of VSB
+     - tt, grid table
+     - commit b7418e6, tables of T1
+   * - T7
+     - ``python3 -m rungm.cli stack --check`` and
+       ``python3 -m rungm.cli stack`` on a copy with
+       ``tests/faults/stack_no_body_effect.patch`` applied
+     - tt, ss, ff, ff_hot, model and the netlisted MN1 and MN2
+     - commit b7418e6 and the patch, tables of T1

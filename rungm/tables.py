@@ -113,7 +113,7 @@ def corner_deck(corner, sweeps=None):
         f".lib {library()} {process}",
         "",
         "* Each sweep point starts from the last, and the default abstol of",
-        "* 1 pA leaves currents of a few pA up to 15% low.",
+        "* 1 pA leaves currents of a few pA up to 16% low.",
         ".option gmin=1e-15 abstol=1e-16",
         f".temp {temperature}",
         "",
