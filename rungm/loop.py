@@ -287,7 +287,6 @@ def figures(folder):
         except LoopError as error:
             raise LoopError(f"at {suffix}A: {error}") from None
         result[f"dc_{suffix}_db"] = figure["dc_db"]
-        result[f"feedback_{suffix}"] = -1
         result[f"ugf_{suffix}_hz"] = figure["ugf_hz"]
         result[f"pm_{suffix}_deg"] = figure["pm_deg"]
         margins.append(figure["pm_deg"])

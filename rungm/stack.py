@@ -168,6 +168,8 @@ def report(judged, worst, limit=LIMIT):
 
 def check(tables, sizing, netlist, run_root, corner_names, currents=CHECK_CURRENTS):
     """Model against an ngspice run of the netlisted stack at every corner."""
+    if not corner_names:
+        raise StackError("no corner to check")
     lower, upper = sizes(sizing)
     lines = device_lines(netlist)
     for corner in corner_names:

@@ -74,6 +74,19 @@ def test_edit_fails_on_a_third_gate():
         loop.probe_netlist(text)
 
 
+@pytest.mark.parametrize("device", [
+    "X20 VDD g VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4",
+    "X20 d1 g e VDD sky130_fd_pr__pfet_01v8 w=1 l=1",
+    "X20 e g e VDD sky130_fd_pr__pfet_01v8 w=4 l=4",
+])
+def test_edit_fails_on_a_pfet_that_is_no_mirror(device):
+    # a pfet capacitor across VDD, a pfet off VDD, and a pfet capacitor on
+    # a mirror drain, which would otherwise pass for a second mirror device
+    text = EXTRACTED.replace(".ends", f"{device}\n.ends")
+    with pytest.raises(loop.LoopError, match="not a mirror device"):
+        loop.probe_netlist(text)
+
+
 def test_edit_fails_on_garbled_device():
     text = EXTRACTED.replace("X4 OUT g VDD VDD sky130", "X4 OUT g VDD sky130")
     with pytest.raises(loop.LoopError, match="cannot read the terminals"):
@@ -210,6 +223,57 @@ def test_positive_feedback_is_an_error():
         loop.margin(FREQUENCY, -response(1e4, [10.0, 3e5]))
 
 
+def phase_ramp(lowest_deg):
+    """60 dB at 1 mHz down to unity at 1 kHz, the phase running from lowest_deg to -120 there."""
+    decades = np.log10(FREQUENCY)
+    magnitude_db = np.interp(decades, [-3, 3, 9], [60, 0, -60])
+    phase = np.interp(decades, [-3, 3, 9], [lowest_deg, -120, -200])
+    return 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+
+
+# The window runs from -135 to +45 degrees, 45 degrees beyond an
+# integrator and beyond a flat gain.
+@pytest.mark.parametrize("lowest_deg", [-134.0, 44.0])
+def test_lowest_phase_just_inside_the_window(lowest_deg):
+    figure = loop.margin(FREQUENCY, phase_ramp(lowest_deg))
+    assert figure["ugf_hz"] == pytest.approx(1e3, rel=0.01)
+    assert figure["pm_deg"] == pytest.approx(60.0, abs=0.2)
+
+
+@pytest.mark.parametrize("lowest_deg", [-136.0, 46.0])
+def test_lowest_phase_just_outside_the_window(lowest_deg):
+    with pytest.raises(loop.LoopError, match=f"positive feedback: loop phase {lowest_deg:.1f} degrees"):
+        loop.margin(FREQUENCY, phase_ramp(lowest_deg))
+
+
+@pytest.mark.parametrize("poles", [[1e-5, 1e5], [1e-5, 10.0, 1e3]])
+def test_positive_feedback_past_a_pole_below_the_sweep(poles):
+    # Inverted, a pole at 10 uHz puts the lowest point near +90 degrees.
+    # With the three poles the phase has fallen below 0 at the crossing,
+    # where a margin would read as if the loop were sound.
+    gain = -response(1e9, poles)
+    lowest = math.degrees(np.angle(gain[0]))
+    assert 89 < lowest < 91
+    with pytest.raises(loop.LoopError, match="positive feedback"):
+        loop.margin(FREQUENCY, gain)
+
+
+# Rising from -0.5 dB at rise_decade to +6 dB at 1 GHz, the gain is back
+# over unity from 6.23 decades (111 points) or from 8.991 (the last one).
+@pytest.mark.parametrize("rise_decade, points_above", [(6.0, 111), (8.99, 1)])
+def test_gain_back_above_unity_at_the_last_point_is_an_error(rise_decade, points_above):
+    # falls through unity at 100 Hz and climbs back over it to stay
+    decades = np.log10(FREQUENCY)
+    magnitude_db = np.interp(decades, [-3, 2, 4, rise_decade, 9], [60, 0, -20, -0.5, 6])
+    phase = -90 - 5 * (decades + 3)
+    gain = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    above = np.abs(gain) > 1
+    assert np.count_nonzero(above[FREQUENCY > 1e3]) == points_above
+    assert above[-1]
+    with pytest.raises(loop.LoopError, match="above unity at the last point"):
+        loop.margin(FREQUENCY, gain)
+
+
 def test_gain_below_unity_is_an_error():
     with pytest.raises(loop.LoopError, match="never exceeds unity"):
         loop.margin(FREQUENCY, response(0.5, [10.0]))
@@ -267,24 +331,26 @@ def test_double_injection_recovers_the_true_loop_gain(tmp_path):
     assert not np.allclose(gain, amplifier, rtol=0.1)
 
 
-def test_least_margin_is_taken_in_either_order(tmp_path):
-    margins = {}
-    for order in (["10p", "100p", "1n", "10n"], ["10n", "1n", "100p", "10p"]):
-        folder = tmp_path / order[0]
-        folder.mkdir()
-        for rank, suffix in enumerate(order):
-            amplifier, output, load = two_port(1e4, 100.0, 1e3, 1e-12)
-            # a second pole that moves closer to the crossing down the list
-            s = 2j * np.pi * FREQUENCY
-            amplifier = amplifier / (1 + s / (2 * np.pi * (4e9 / 2 ** rank)))
-            write_injections(folder, suffix, amplifier, output, load)
-        figures = loop.figures(folder)
-        decades = [figures[f"pm_{suffix}_deg"] for suffix in ("10p", "100p", "1n", "10n")]
-        assert len(set(np.round(decades, 3))) == 4
-        assert figures["pm_min_deg"] == min(decades)
-        margins[order[0]] = figures
-    assert margins["10p"]["pm_min_deg"] == pytest.approx(margins["10p"]["pm_10n_deg"])
-    assert margins["10n"]["pm_min_deg"] == pytest.approx(margins["10n"]["pm_10p_deg"])
+# Each decade's loop is 1e4 / ((1 + s/p1)(1 + s/p2)) with p1 = 100 Hz and
+# the second pole p2 = 1 / (2 pi Zo CL) set by the output resistance.  The
+# 0.5 MHz pole gives about 39 degrees, the others 52 to 76.
+@pytest.mark.parametrize("least", ["10p", "100p", "1n", "10n"])
+def test_least_margin_at_any_decade(tmp_path, least):
+    load_farad = 1e-12
+    others = iter([4e6, 1e6, 2e6])
+    expected = {}
+    for suffix in ("10p", "100p", "1n", "10n"):
+        second = 0.5e6 if suffix == least else next(others)
+        amplifier, output, load = two_port(1e4, 100.0, 1 / (2 * math.pi * second * load_farad), load_farad)
+        write_injections(tmp_path, suffix, amplifier, output, load)
+        expected[suffix] = exact_margin(1e4, [100.0, second])[1]
+    assert min(expected, key=expected.get) == least
+
+    figures = loop.figures(tmp_path)
+    for suffix, margin in expected.items():
+        assert figures[f"pm_{suffix}_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["pm_min_deg"] == figures[f"pm_{least}_deg"]
+    assert figures["pm_min_deg"] == pytest.approx(expected[least], abs=0.5)
 
 
 def test_missing_record_fails(tmp_path):
@@ -319,10 +385,42 @@ def rendered(rendered_project):
     return rendered_project / "build"
 
 
-def test_bench_runs_on_the_schematic(rendered, tmp_path):
+def test_bench_runs_on_the_schematic(rendered, tmp_path, capsys):
     assert loop.main(["--deck", str(rendered / "benches" / "loop.sp"),
                       "--schematic", str(rendered / "cells" / "receptor.spice"),
                       "--corner", "tt", "--dir", str(tmp_path)]) == 0
+    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    printed = {name: float(value) for name, value in pairs}
+    assert len(printed) == len(pairs)
+
+    decades = ("10p", "100p", "1n", "10n")
+    names = [f"{kind}_{suffix}_{unit}" for suffix in decades for kind, unit in (("dc", "db"), ("ugf", "hz"), ("pm", "deg"))]
+    assert sorted(printed) == sorted(names + ["pm_min_deg"])
+    assert all(math.isfinite(value) for value in printed.values())
+    margins = [printed[f"pm_{suffix}_deg"] for suffix in decades]
+    assert printed["pm_min_deg"] == min(margins)
+
+    # The base zero moves a decade with each decade of photocurrent, so
+    # four equal loops mean the photocurrent never changed.
+    loops = {(printed[f"dc_{suffix}_db"], printed[f"ugf_{suffix}_hz"], printed[f"pm_{suffix}_deg"]) for suffix in decades}
+    assert len(loops) == len(decades)
+
+    for suffix in decades:
+        # T(0) = gm_MPE r_e gm_D / g_g, with gm_MPE r_e between 0.4 and 1
+        # and the intrinsic gain gm_D / g_g at g over 100.  The deck's gmin
+        # of 1e-15 S at both drains on g keeps gm_D / g_g under 5e8 for
+        # any gm_D below 1 uS.
+        assert 30 < printed[f"dc_{suffix}_db"] < 180
+
+        # The crossing lies near gm_D / (2 pi n C_g), which for a gain
+        # stage of 0.1 to 1 uS on 0.1 to 10 pF of mirror gate is 1 kHz to 1 MHz.
+        assert 1e3 < printed[f"ugf_{suffix}_hz"] < 1e6
+
+        # The floor is the locked row receptor_stability.  With g an
+        # integrator and the emitter capacitive or resistive, the phase at
+        # the crossing is -90 degrees or below, and 5 degrees are allowed
+        # for the gate-drain feedthrough of MPE.
+        assert 45 <= printed[f"pm_{suffix}_deg"] <= 95
 
 
 def test_second_break_point_agrees(rendered, tmp_path):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import importlib.util
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -44,47 +45,55 @@ def orthogonal_residuals(pattern, largest_mv):
 # ------------------------------------------------------------------
 # figures against the limits, as the command prints them
 # ------------------------------------------------------------------
-def printed(capsys, path):
-    assert measure.main(["transfer", str(path)]) == 0
-    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+def command(path):
+    done = subprocess.run([sys.executable, "-m", "rungm.measure", "transfer", str(path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""
+    pairs = [line.split(" = ") for line in done.stdout.splitlines()]
+    assert [name for name, _ in pairs] == ["slope_mv_dec", "conformity_mv"]
     return {name: float(value) for name, value in pairs}
 
 
-def holds(row, figure):
-    return row.get("min", -np.inf) <= figure <= row.get("max", np.inf)
+def side(figure, limit):
+    return "above" if figure > limit else "below" if figure < limit else "on"
 
 
-@pytest.mark.parametrize("bound, step, inside", [
-    ("max", +0.01, False), ("max", -0.01, True),
-    ("min", -0.01, False), ("min", +0.01, True),
+def test_locked_transfer_limits():
+    assert (spec_row("slope")["min"], spec_row("slope")["max"]) == (120, 260)
+    assert spec_row("conformity")["max"] == 25
+    assert "min" not in spec_row("conformity")
+
+
+# The command prints four decimals, so a figure written 0.01 from a limit
+# must come back within 1e-4 and on the side it was written.
+@pytest.mark.parametrize("slope, bound, expected", [
+    (260.01, "max", "above"), (259.99, "max", "below"),
+    (119.99, "min", "below"), (120.01, "min", "above"),
 ])
-def test_slope_near_limits(tmp_path, capsys, bound, step, inside):
-    row = spec_row("slope")
-    slope = row[bound] + step
-    figures = printed(capsys, write_transfer(tmp_path / "transfer.dat", slope))
-    assert figures["slope_mv_dec"] == pytest.approx(slope, abs=2e-4)
-    assert holds(row, figures["slope_mv_dec"]) is inside
+def test_slope_near_limits(tmp_path, slope, bound, expected):
+    figure = command(write_transfer(tmp_path / "transfer.dat", slope))["slope_mv_dec"]
+    assert figure == pytest.approx(slope, abs=1e-4)
+    assert side(figure, spec_row("slope")[bound]) == expected
 
 
 @pytest.mark.parametrize("slope", [-200.0, -120.01])
-def test_falling_output_fails_the_slope(tmp_path, capsys, slope):
+def test_falling_output_fails_the_slope(tmp_path, slope):
     # OUT that falls with light is a reversed receptor and must not pass as its magnitude
-    figures = printed(capsys, write_transfer(tmp_path / "transfer.dat", slope, offset=1.2))
-    assert figures["slope_mv_dec"] == pytest.approx(slope, abs=2e-4)
-    assert not holds(spec_row("slope"), figures["slope_mv_dec"])
+    figure = command(write_transfer(tmp_path / "transfer.dat", slope, offset=1.2))["slope_mv_dec"]
+    assert figure == pytest.approx(slope, abs=1e-4)
+    assert side(figure, spec_row("slope")["min"]) == "below"
 
 
-@pytest.mark.parametrize("step, inside", [(+0.01, False), (-0.01, True)])
+@pytest.mark.parametrize("largest, expected", [(25.01, "above"), (24.99, "below")])
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_conformity_near_limit(tmp_path, capsys, step, inside, sign):
-    row = spec_row("conformity")
-    largest = row["max"] + step
+def test_conformity_near_limit(tmp_path, largest, expected, sign):
     pattern = sign * np.array([0, 1, 3, 2, -1, 0, 2, -2, 1, 0])
     residuals = orthogonal_residuals(pattern, largest)
-    figures = printed(capsys, write_transfer(tmp_path / "transfer.dat", 200.0, residuals))
-    assert figures["conformity_mv"] == pytest.approx(largest, abs=2e-4)
-    assert figures["slope_mv_dec"] == pytest.approx(200.0, abs=2e-4)
-    assert holds(row, figures["conformity_mv"]) is inside
+    figures = command(write_transfer(tmp_path / "transfer.dat", 200.0, residuals))
+    assert figures["conformity_mv"] == pytest.approx(largest, abs=1e-4)
+    assert figures["slope_mv_dec"] == pytest.approx(200.0, abs=1e-4)
+    assert side(figures["conformity_mv"], spec_row("conformity")["max"]) == expected
 
 
 # ------------------------------------------------------------------
@@ -111,13 +120,18 @@ def test_grid_tolerance(tmp_path, index, sense, share, accepted):
 # largest residual in either sense and order
 # ------------------------------------------------------------------
 @pytest.mark.parametrize("pattern", [
+    [9, 0, 0, 0, -4, 0, 0, 0, 0, 0],
     [0, 9, 0, 0, -4, 0, 0, 0, 0, 0],
     [0, -9, 0, 0, 4, 0, 0, 0, 0, 0],
+    [0, 0, -4, 0, 9, 0, 0, 0, 0, 0],
+    [0, 0, 0, 0, 0, -9, 0, 4, 0, 0],
     [0, 0, 0, 0, 0, -4, 0, 0, 9, 0],
     [0, 0, 0, 0, 0, 4, 0, 0, -9, 0],
+    [0, 0, 0, 0, 4, 0, 0, 0, 0, -9],
 ])
 def test_largest_residual_wins(tmp_path, pattern):
     residuals = orthogonal_residuals(pattern, 12.0)
+    assert np.argmax(np.abs(residuals)) == np.argmax(np.abs(pattern))
     figures = measure.transfer(write_transfer(tmp_path / "transfer.dat", 210.0, residuals))
     assert figures["conformity_mv"] == pytest.approx(np.max(np.abs(residuals)), abs=1e-4)
     assert figures["conformity_mv"] == pytest.approx(12.0, abs=1e-4)

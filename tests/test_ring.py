@@ -12,7 +12,8 @@ from rungm import corners, measure, spice
 
 ROOT      = Path(__file__).resolve().parent.parent
 LIMITS    = ROOT / "signoff" / "frontend.limits.toml"
-RUNS      = list(measure.kick_runs())
+RUNS      = ["photo_10p", "photo_100p", "photo_1n", "photo_10n",
+             "out_10p", "out_100p", "out_1n", "out_10n", "dark"]
 
 # late window as the bench writes it, 0.2 us apart
 TIMES     = np.linspace(measure.WINDOW_START, measure.WINDOW_STOP, 501)
@@ -126,7 +127,7 @@ def test_ring_near_limit(tmp_path, name, phase, spread, inside):
 # ------------------------------------------------------------------
 # the largest run sets ring_mv
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("largest", [RUNS[0], RUNS[-1]])
+@pytest.mark.parametrize("largest", ["photo_10p", "out_10p", "dark"])
 def test_largest_run_wins(tmp_path, largest):
     extra = {name: sine(0.1e-3 + 0.05e-3 * index, phase=index) for index, name in enumerate(RUNS)}
     extra[largest] = sine(0.8e-3)
@@ -197,6 +198,10 @@ def without(name):
     (PRINTED, ("left_dim_mv = 8.5",), "left_dim_mv printed twice"),
     (PRINTED, ("Error: measure  peak  max(TRIG) : no such vector as 'v(outt)'",), ":7: ngspice error"),
     ({**PRINTED, "recovery_1n_us": "-362.512"}, (), "recovery_1n_us = -362.512, expected above zero"),
+    ({**PRINTED, "recovery_1n_us": "0"}, (), "recovery_1n_us = 0, expected above zero"),
+    ({**PRINTED, "kick_dim_mv": "-30.2231"}, (), "kick_dim_mv = -30.2231, expected above zero"),
+    ({**PRINTED, "kick_dim_mv": "0"}, (), "kick_dim_mv = 0, expected above zero"),
+    ({**PRINTED, "kick_bright_mv": "-30.7367"}, (), "kick_bright_mv = -30.7367, expected above zero"),
     ({**PRINTED, "kick_bright_mv": "0"}, (), "kick_bright_mv = 0, expected above zero"),
 ])
 def test_bad_printed_figure_fails(tmp_path, capsys, printed, extra_lines, message):
