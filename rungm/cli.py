@@ -12,10 +12,10 @@ from pathlib import Path
 
 import jinja2
 
-from rungm import corners, loop, render, spice, stack, tables
+from rungm import corners, kick, loop, render, spice, stack, tables
 
 CELLS   = ["receptor"]
-BENCHES = ["transfer", "kick", "loop"]
+BENCHES = ["transfer", "kick", "loop", "startup"]
 
 
 def sizing_context(root):
@@ -27,7 +27,15 @@ def sizing_context(root):
 def netlist(root, build):
     context = sizing_context(root)
     context["loop_sweep"] = loop.SWEEP
-    context["loop_decades"] = loop.DECADES
+    context["base_current"] = loop.BASE_CURRENT
+    context["base_frequency"] = loop.BASE_FREQUENCY
+    context["base_data"] = loop.BASE_DATA
+    context["conditions"] = loop.CONDITIONS
+    context["step_conditions"] = [(suffix, current) for suffix, current in loop.CONDITIONS
+                                  if suffix in kick.STEP_CONDITIONS]
+    context["wait_periods"] = kick.WAIT_PERIODS
+    context["read_periods"] = kick.READ_PERIODS
+    context["floor_factor"] = kick.FLOOR_FACTOR
     written = []
     for cell in CELLS:
         written.append(render.render(f"cells/{cell}.spice.j2", build / "cells" / f"{cell}.spice", root, **context))

@@ -25,6 +25,11 @@ def check(corner):
         raise CornerError(f"unknown corner '{corner}', expected one of {', '.join(CORNERS)}")
 
 
+def temperature(corner):
+    check(corner)
+    return float(CORNERS[corner][1])
+
+
 def kit_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:

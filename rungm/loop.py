@@ -19,12 +19,28 @@ GATE_NET      = "g"
 PROBE_NET     = "g_probe"
 MIRROR_DRAINS = ("e", "OUT")
 
-# photocurrent decades, figure suffix and current in A
-DECADES = [("10p", 1e-11), ("100p", 1e-10), ("1n", 1e-9), ("10n", 1e-8)]
+# Light conditions of the loop and kick benches, figure suffix and
+# photocurrent in A.  The shielded receptor runs on leakage alone, a few
+# fA at 27 C, so no photocurrent and 10 fA come below the decades.
+DARK       = "dark"
+CONDITIONS = [(DARK, 0.0), ("10f", 1e-14), ("1p", 1e-12), ("10p", 1e-11), ("100p", 1e-10),
+              ("1n", 1e-9), ("10n", 1e-8), ("100n", 1e-7)]
+
+# base capacitance, read from the PHOTO admittance at 1 nA, far above
+# the loop's crossing and far below the base zero's conductance
+BASE_CURRENT   = ("1n", 1e-9)
+BASE_FREQUENCY = 1e6
+BASE_DATA      = "loop_base.dat"
+
+# emitter current sense, a zero-volt source in the emitter lead of MPE
+SENSE_NET      = "e_sense"
+SENSE_SOURCE   = "VSENSE"
 
 # AC sweep, rendered into the loop deck
 PER_DECADE    = 40
 SWEEP         = f"dec {PER_DECADE} 1m 1g"
+
+BOLTZMANN_OVER_Q = 8.617333e-5
 
 # Larger steps between adjacent points leave the unwrapped phase
 # undecided, so the sweep is too coarse for the loop.
@@ -58,12 +74,8 @@ def net_matches(name, net):
     return name == net or re.fullmatch(rf"{re.escape(net)}__\d+", name) is not None
 
 
-def probe_netlist(text):
-    """Moves the gates of the two mirror pfets from g onto a probe net.
-
-    Returns a netlist whose subcircuit receptor_loop has the ports of the
-    receptor followed by g (the gain-stage side) and g_probe (the gates).
-    """
+def receptor_body(text):
+    """Logical lines of a netlist and the line numbers of the receptor's .subckt and .ends."""
     lines = logical_lines(text)
     starts = [i for i, line in enumerate(lines)
               if re.match(rf"\.subckt\s+{CELL}(\s|$)", line.strip(), re.I)]
@@ -73,7 +85,30 @@ def probe_netlist(text):
     end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
     if end is None:
         raise LoopError(f"subcircuit {CELL} has no .ends")
+    return lines, start, end
 
+
+def pfet_terminals(line):
+    """Fields and drain, gate, source, bulk of a pfet instance, or None for any other line."""
+    fields = line.split()
+    if not fields or fields[0].startswith("*") or not fields[0][0] in "Xx":
+        return None
+    model = next((field for field in fields[1:] if "=" not in field and "pfet" in field.lower()), None)
+    if model is None:
+        return None
+    nodes = fields[1:fields.index(model)]
+    if len(nodes) != 4:
+        raise LoopError(f"cannot read the terminals of '{line.strip()}'")
+    return fields, nodes
+
+
+def probe_netlist(text):
+    """Moves the gates of the two mirror pfets from g onto a probe net.
+
+    Returns a netlist whose subcircuit receptor_loop has the ports of the
+    receptor followed by g (the gain-stage side) and g_probe (the gates).
+    """
+    lines, start, end = receptor_body(text)
     header = lines[start].split()
     ports = header[2:]
     if GATE_NET in ports or PROBE_NET in ports:
@@ -86,18 +121,11 @@ def probe_netlist(text):
     moved = {}
     edited = []
     for line in body:
-        fields = line.split()
-        if not fields or fields[0].startswith("*") or not fields[0][0] in "Xx":
+        found = pfet_terminals(line)
+        if found is None:
             edited.append(line)
             continue
-        model = next((field for field in fields[1:] if "=" not in field and "pfet" in field.lower()), None)
-        if model is None:
-            edited.append(line)
-            continue
-        nodes = fields[1:fields.index(model)]
-        if len(nodes) != 4:
-            raise LoopError(f"cannot read the terminals of '{line.strip()}'")
-        drain, gate, source, bulk = nodes
+        fields, (drain, gate, source, bulk) = found
         if not net_matches(gate, GATE_NET):
             edited.append(line)
             continue
@@ -122,6 +150,35 @@ def probe_netlist(text):
     result += edited
     result += lines[end:]
     return "\n".join(result) + "\n", moved
+
+
+def sense_netlist(text):
+    """Puts a zero-volt source between MPE and the emitter.
+
+    The receptor keeps its name and ports; i(v.xdut.vsense) is then the
+    emitter current that MPE supplies.
+    """
+    emitter = MIRROR_DRAINS[0]
+    lines, start, end = receptor_body(text)
+    found = []
+    for index in range(start + 1, end):
+        terminals = pfet_terminals(lines[index])
+        if terminals is None:
+            continue
+        fields, (drain, gate, source, bulk) = terminals
+        if net_matches(gate, GATE_NET) and emitter in (drain, source) and "VDD" in (drain, source):
+            found.append(index)
+    if len(found) != 1:
+        raise LoopError(f"{len(found)} mirror pfets with their gates on {GATE_NET} drive {emitter}, expected one")
+    if any(re.search(rf"(^|\s){SENSE_NET}(\s|$)", line) for line in lines[start:end]):
+        raise LoopError(f"net {SENSE_NET} is already in subcircuit {CELL}")
+
+    index = found[0]
+    fields = lines[index].split()
+    position = 1 if fields[1] == emitter else 3
+    fields[position] = SENSE_NET
+    result = lines[:index] + [" ".join(fields), f"{SENSE_SOURCE} {SENSE_NET} {emitter} 0"] + lines[index + 1:]
+    return "\n".join(result) + "\n"
 
 
 # ------------------------------------------------------------------
@@ -197,7 +254,14 @@ def margin(frequency, gain):
     if np.any(magnitude == 0):
         raise LoopError("loop gain is zero at some frequency")
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    steps = np.abs(np.diff(phase))
+    above = magnitude > 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    # Only the phase up to the crossing makes the margin.  Far below
+    # unity a coupling path past the loop can turn the phase within a
+    # step, and that is no error.
+    checked = falls[-1] + 2 if len(falls) else len(phase)
+    steps = np.abs(np.diff(phase[:checked]))
     if np.any(steps > PHASE_STEP):
         worst = int(np.argmax(steps))
         raise LoopError(f"phase moves {steps[worst]:.0f} degrees between {frequency[worst]:g} and "
@@ -208,8 +272,6 @@ def margin(frequency, gain):
     if magnitude[0] <= 1:
         raise LoopError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz never exceeds unity")
 
-    above = magnitude > 1
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if len(falls) == 0:
         raise LoopError(f"loop gain does not cross unity below {frequency[-1]:g} Hz")
     if np.any(above[falls[-1] + 1:]):
@@ -249,7 +311,12 @@ def deck(template, header_path, netlist_path, data_names):
     return text
 
 
-def run(template_path, header_path, netlist_path, folder):
+def data_names():
+    names = [f"loop_{suffix}_{kind}.dat" for suffix, _ in CONDITIONS for kind in ("v", "i")]
+    return names + [BASE_DATA]
+
+
+def run(template_path, header_path, netlist_path, folder, temperature):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -264,34 +331,118 @@ def run(template_path, header_path, netlist_path, folder):
         template = Path(template_path).read_text()
     except FileNotFoundError:
         raise LoopError(f"{template_path}: loop deck not found; run rungm netlist") from None
-    data_names = [f"loop_{suffix}_{kind}.dat" for suffix, _ in DECADES for kind in ("v", "i")]
-    for name in data_names:
+    names = data_names()
+    for name in names:
         (folder / name).unlink(missing_ok=True)
-    text = deck(template, Path(header_path).resolve(), edited_path.resolve(), data_names)
+    text = deck(template, Path(header_path).resolve(), edited_path.resolve(), names)
     try:
         spice.run(text, folder, [])
     except spice.SpiceError as error:
         raise LoopError(str(error)) from None
-    return figures(folder)
+    return figures(folder, temperature)
 
 
-def figures(folder):
+def peak_gain(frequency, gain):
+    """Largest loop gain in dB, or None where it reaches unity."""
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
+    if len(magnitude) < 2 or not np.all(np.isfinite(magnitude)):
+        raise LoopError("loop gain is not finite")
+    peak = float(np.max(magnitude))
+    return None if peak >= 1 else 20 * math.log10(peak)
+
+
+def base_capacitance(path):
+    """Capacitance on PHOTO from v(photo) under 1 A of AC current, in F."""
+    frequency, voltage = read_admittance(path)
+    admittance = 1 / voltage
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise LoopError(f"{path}: PHOTO admittance {admittance:.3g} S is not capacitive")
+    if abs(admittance.real) > 0.1 * abs(admittance.imag):
+        raise LoopError(f"{path}: PHOTO admittance {admittance:.3g} S is not capacitive at {frequency:g} Hz")
+    return capacitance
+
+
+def read_admittance(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise LoopError(f"{path}: AC data not found") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or not re.match(r"^[-+.\d]", fields[0]):
+            continue
+        if len(fields) != 3:
+            raise LoopError(f"{path}:{number}: expected 3 columns, got '{line.strip()}'")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise LoopError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if len(rows) != 1:
+        raise LoopError(f"{path}: {len(rows)} frequency points, expected one")
+    frequency, real, imaginary = rows[0]
+    if abs(frequency / BASE_FREQUENCY - 1) > 1e-6:
+        raise LoopError(f"{path}: admittance read at {frequency:g} Hz, expected {BASE_FREQUENCY:g} Hz")
+    if real == 0 and imaginary == 0:
+        raise LoopError(f"{path}: PHOTO carries no signal")
+    return frequency, complex(real, imaginary)
+
+
+def figures(folder, temperature):
+    """Margin and crossing at each light condition, and the crossing over the base zero at 1 nA.
+
+    With no photocurrent a loop gain below unity at every frequency is a
+    result of its own, printed as its peak; at every other condition it
+    is an error.
+    """
     folder = Path(folder)
     result = {}
     margins = []
-    for suffix, _ in DECADES:
+    for suffix, _ in CONDITIONS:
         frequency, gain = loop_gain(read_injection(folder / f"loop_{suffix}_v.dat"),
                                     read_injection(folder / f"loop_{suffix}_i.dat"))
+        if suffix == DARK:
+            peak = peak_gain(frequency, gain)
+            if peak is not None:
+                result[f"peak_{suffix}_db"] = peak
+                continue
         try:
             figure = margin(frequency, gain)
         except LoopError as error:
-            raise LoopError(f"at {suffix}A: {error}") from None
+            raise LoopError(f"at {suffix}: {error}") from None
         result[f"dc_{suffix}_db"] = figure["dc_db"]
         result[f"ugf_{suffix}_hz"] = figure["ugf_hz"]
         result[f"pm_{suffix}_deg"] = figure["pm_deg"]
         margins.append(figure["pm_deg"])
     result["pm_min_deg"] = min(margins)
+
+    suffix, current = BASE_CURRENT
+    capacitance = base_capacitance(folder / BASE_DATA)
+    thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
+    zero = current / (2 * math.pi * thermal * capacitance)
+    result["cb_pf"] = 1e12 * capacitance
+    result[f"zero_{suffix}_hz"] = zero
+    result[f"zero_ratio_{suffix}"] = result[f"ugf_{suffix}_hz"] / zero
     return result
+
+
+def signoff_environment():
+    """Netlist, header, run folder and temperature that signoff hands a command bench."""
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LoopError(f"{', '.join(missing)} not set; run under signoff or give --schematic")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise LoopError(f"SIGNOFF_TEMP is '{os.environ['SIGNOFF_TEMP']}', not a temperature") from None
+    return (os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_DIR"]),
+            temperature)
 
 
 def main(argv=None):
@@ -311,14 +462,10 @@ def main(argv=None):
             header_path = folder / "header.spice"
             header_path.write_text(corners.header(arguments.corner))
             netlist_path = arguments.schematic
+            temperature = corners.temperature(arguments.corner)
         else:
-            missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
-            if missing:
-                raise LoopError(f"{', '.join(missing)} not set; run under signoff or give --schematic")
-            netlist_path = os.environ["SIGNOFF_NETLIST"]
-            header_path = os.environ["SIGNOFF_HEADER"]
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        result = run(arguments.deck, header_path, netlist_path, folder)
+            netlist_path, header_path, folder, temperature = signoff_environment()
+        result = run(arguments.deck, header_path, netlist_path, folder, temperature)
     except (LoopError, corners.CornerError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

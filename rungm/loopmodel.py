@@ -125,7 +125,7 @@ def main(argv=None):
     parser.add_argument("--sizing", default="sizing/receptor.toml")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default="build/loopmodel")
-    parser.add_argument("currents", nargs="*", type=float, default=[1e-11, 1e-8])
+    parser.add_argument("currents", nargs="*", type=float, default=[1e-12, 1e-9, 1e-7])
     arguments = parser.parse_args(argv)
     try:
         sizing = render.load_sizing(arguments.sizing)

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from rungm import spice
 
 # transfer grid: three points a decade from 10 pA to 10 nA
 TRANSFER_START      = 1e-11
@@ -17,28 +16,19 @@ TRANSFER_POINTS     = 10
 TRANSFER_PER_DECADE = 3
 GRID_TOLERANCE      = 1e-3
 
-# kick runs: late window of OUT, the stimulus at 20 us
-WINDOW_START        = 200e-6
-WINDOW_STOP         = 300e-6
-WINDOW_SLACK        = 0.5e-6
+# kick runs: late window of OUT
+WINDOW_SLACK        = 0.002
 MINIMUM_POINTS      = 400
-KICK_CURRENTS       = ("10p", "100p", "1n", "10n")
-KICK_SOURCES        = ("photo", "out")
 WRDATA_HEADER       = ("time", "v(out)")
-
-# figures that the kick deck prints itself, into signoff's run log
-KICK_LOG            = "run.log"
-KICK_PRINTED        = ("recovery_1n_us", "kick_dim_mv", "left_dim_mv", "kick_bright_mv", "left_bright_mv")
-KICK_POSITIVE       = ("recovery_1n_us", "kick_dim_mv", "kick_bright_mv")
 
 # comment lines of a data file
 COMMENT_MARKS       = ("*", "#")
 
-# settling fits: log grids of tau and of the dark age, in s
-TAU_LOWEST          = 5e-6
-TAU_HIGHEST         = 10.0
-AGE_LOWEST          = 5e-6
-AGE_HIGHEST         = 10.0
+# settling fits: log grids of tau and of the dark age, in window lengths
+TAU_LOWEST          = 0.02
+TAU_HIGHEST         = 1e4
+AGE_LOWEST          = 0.02
+AGE_HIGHEST         = 1e4
 GRID_PER_DECADE     = 20
 
 
@@ -104,20 +94,25 @@ def transfer(path):
     return {"slope_mv_dec": slope, "conformity_mv": conformity}
 
 
-def late_window(path):
+def read_run(path):
     data = read_columns(path, 2, WRDATA_HEADER)
     times, volts = data[:, 0], data[:, 1]
     falls = np.flatnonzero(np.diff(times) <= 0)
     if falls.size:
         raise MeasureError(f"{path}: time does not rise after {times[falls[0]]:g} s")
+    return times, volts
+
+
+def late_window(path, start, stop):
+    if not 0 <= start < stop:
+        raise MeasureError(f"{path}: window {start:g} to {stop:g} s is empty")
+    times, volts = read_run(path)
 
     # ngspice keeps its first point up to one step after the tran start
-    if times[0] > WINDOW_START + WINDOW_SLACK or times[-1] < WINDOW_STOP - WINDOW_SLACK:
-        raise MeasureError(
-            f"{path}: data from {1e6 * times[0]:.2f} to {1e6 * times[-1]:.2f} us, "
-            f"the window is {1e6 * WINDOW_START:.0f} to {1e6 * WINDOW_STOP:.0f} us"
-        )
-    inside = (times >= WINDOW_START) & (times <= WINDOW_STOP)
+    slack = WINDOW_SLACK * (stop - start)
+    if times[0] > start + slack or times[-1] < stop - slack:
+        raise MeasureError(f"{path}: data from {times[0]:.6g} to {times[-1]:.6g} s, the window is {start:.6g} to {stop:.6g} s")
+    inside = (times >= start) & (times <= stop)
     if np.count_nonzero(inside) < MINIMUM_POINTS:
         raise MeasureError(f"{path}: {np.count_nonzero(inside)} points in the window, fewer than {MINIMUM_POINTS}")
     return times[inside], volts[inside]
@@ -142,7 +137,12 @@ def least_spread(volts, column):
 
 
 def settling_residual(times, volts, shape, lowest, highest):
-    """Residual of the settling curve a + b * shape(times, p) that leaves the least peak-to-peak."""
+    """Residual of the settling curve a + b * shape(times, p) that leaves the least peak-to-peak.
+
+    The parameter p is scanned from lowest to highest window lengths.
+    """
+    length = times[-1] - times[0]
+    lowest, highest = lowest * length, highest * length
 
     # Least squares alone tilts the curve to take up the part period of a
     # ring at the window's end and reads several percent high, so each p
@@ -166,26 +166,17 @@ def settling_residual(times, volts, shape, lowest, highest):
 
 
 def exponential(times, tau):
-    return np.exp(-(times - WINDOW_START) / tau)
+    return np.exp(-(times - times[0]) / tau)
 
 
 def logarithm(times, age):
-    return -np.log(times - WINDOW_START + age)
+    return -np.log(times - times[0] + age)
 
 
-def kick_runs():
-    runs = {f"{source}_{current}": (exponential, TAU_LOWEST, TAU_HIGHEST)
-            for source in KICK_SOURCES for current in KICK_CURRENTS}
-
-    # The dark decline a - b ln(t - t_step + c) sets in only once OUT has
-    # slewed down from its 10 nA level, so c may lie well below zero.  The
-    # scan is over the age t_start - t_step + c, which keeps it positive.
-    runs["dark"] = (logarithm, AGE_LOWEST, AGE_HIGHEST)
-    return runs
-
-
-def ring(path, shape, lowest, highest):
-    times, volts = late_window(path)
+def ring(path, start, stop, shape):
+    """Peak-to-peak in mV of what the settling curve leaves of OUT in the window."""
+    times, volts = late_window(path, start, stop)
+    lowest, highest = (AGE_LOWEST, AGE_HIGHEST) if shape is logarithm else (TAU_LOWEST, TAU_HIGHEST)
     residual = settling_residual(times, volts, shape, lowest, highest)
     spread = 1e3 * float(np.ptp(residual))
     if not math.isfinite(spread):
@@ -193,53 +184,53 @@ def ring(path, shape, lowest, highest):
     return spread
 
 
-def printed_figures(path, names, positive=()):
-    """Figures that a deck printed as 'name = number', each once, in a run log free of errors."""
-    path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: run log not found") from None
-    for number, line in enumerate(lines, 1):
-        if spice.ERROR_LINE.search(line):
-            raise MeasureError(f"{path}:{number}: ngspice error: {line.strip()}")
-    try:
-        figures = spice.parse_values(lines, names, path)
-    except spice.SpiceError as error:
-        raise MeasureError(str(error)) from None
-    for name in positive:
-        if figures[name] <= 0:
-            raise MeasureError(f"{path}: {name} = {figures[name]:g}, expected above zero")
-    return figures
+def rings(folder, windows):
+    """Ring of every kick run and the largest of them, by run name.
 
-
-def kick(folder, log=KICK_LOG):
+    Held photocurrent settles as an exponential, the dark run as
+    a - b ln(t + c).
+    """
     folder = Path(folder)
+    result = {}
+    for name, (start, stop) in windows.items():
+        shape = logarithm if name == "dark" else exponential
+        result[f"ring_{name}_mv"] = ring(folder / f"kick_{name}.dat", start, stop, shape)
+    if not result:
+        raise MeasureError(f"{folder}: no kick runs")
+    return {"ring_mv": max(result.values()), **result}
 
-    # a deck that lost a meas still writes its data files
-    printed_figures(folder / log, KICK_PRINTED, KICK_POSITIVE)
 
-    rings = {f"ring_{name}_mv": ring(folder / f"kick_{name}.dat", *fit) for name, fit in kick_runs().items()}
-    return {"ring_mv": max(rings.values()), **rings}
+def overshoot(path, step_time):
+    """Overshoot of OUT in percent of its step, for a step at step_time.
+
+    The settled level is the mean of the last tenth of the run.
+    """
+    times, volts = read_run(path)
+    before = times < step_time
+    after = times > step_time
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < MINIMUM_POINTS:
+        raise MeasureError(f"{path}: too few points before or after the step at {step_time:g} s")
+    initial = volts[before][-1]
+    tail = times >= times[-1] - 0.1 * (times[-1] - step_time)
+    final = float(np.mean(volts[tail]))
+    step = final - initial
+    if step == 0:
+        raise MeasureError(f"{path}: OUT did not move with the step")
+    extreme = np.max(volts[after]) if step > 0 else np.min(volts[after])
+    return 100.0 * (extreme - final) / step
 
 
-MEASURES = {"transfer": transfer, "kick": kick}
-
-# these read several files from the run folder
-FOLDER_MEASURES = {"kick"}
+MEASURES = {"transfer": transfer}
 
 
 def default_path(name):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if name in FOLDER_MEASURES:
-        return folder
-    return folder / f"{name}.dat"
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.dat"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in MEASURES or len(argv) > 2:
-        print(f"usage: python3 -m rungm.measure {{{','.join(MEASURES)}}} [FILE or FOLDER]", file=sys.stderr)
+        print(f"usage: python3 -m rungm.measure {{{','.join(MEASURES)}}} [FILE]", file=sys.stderr)
         return 2
     name = argv[0]
     path = Path(argv[1]) if len(argv) == 2 else default_path(name)

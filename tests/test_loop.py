@@ -104,6 +104,35 @@ def test_edit_fails_on_unreadable_netlist(text, message):
         loop.probe_netlist(text)
 
 
+def test_sense_source_sits_in_the_emitter_lead():
+    text = loop.sense_netlist(EXTRACTED)
+    assert "X3 VDD g e_sense VDD sky130_fd_pr__pfet_01v8" in text
+    assert "VSENSE e_sense e 0" in text
+    assert ".subckt receptor VDD VSS OUT PHOTO IBIAS" in text
+    # the pnp, the gain-stage input and the wiring stay on e
+    assert "X1 VSS PHOTO e sky130_fd_pr__pnp_05v5_W0p68L0p68" in text
+    assert "X9 tail e d1 VSS" in text
+    assert "Cw34 e g 3.5797e-16" in text
+    assert text.count("e_sense") == 2
+
+
+def test_sense_source_on_a_drain_first_device():
+    text = loop.sense_netlist(EXTRACTED.replace("X3 VDD g e VDD", "X3 e g VDD VDD"))
+    assert "X3 e_sense g VDD VDD" in text
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("X3 VDD g e VDD", "X3 VDD d1 e VDD"), "0 mirror pfets"),
+    (lambda text: text.replace(".ends", "X20 VDD g e VDD sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends"), "2 mirror pfets"),
+    (lambda text: text.replace(".ends", "X20 e_sense d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends"),
+     "net e_sense is already"),
+    (lambda text: text.replace(".subckt receptor ", ".subckt other "), "0 subcircuits named receptor"),
+])
+def test_sense_edit_fails(edit, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.sense_netlist(edit(EXTRACTED))
+
+
 # ------------------------------------------------------------------
 # Margins of known loops
 # ------------------------------------------------------------------
@@ -206,6 +235,25 @@ def test_coarse_sweep_is_an_error():
     gain = 1e4 / (1 + s / (2 * np.pi * 1e-2)) / (1 + s / (20 * w0) + (s / w0) ** 2)
     with pytest.raises(loop.LoopError, match="cannot decide its direction"):
         loop.margin(frequency, gain)
+
+
+@pytest.mark.parametrize("notch_hz, reads", [(1e5, True), (10.0, False)])
+def test_phase_turn_far_below_unity(notch_hz, reads):
+    # A sharp notch with Q = 20 turns the phase by 180 degrees within a few
+    # percent of frequency.  Past the crossing at 100 Hz, 60 dB down, it
+    # cannot move the margin of a 0.01 Hz and 1 MHz two-pole loop; before
+    # the crossing it leaves the margin undecided.
+    frequency = np.logspace(-3, 9, 12 * 10 + 1)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * notch_hz
+    notch = (1 + s / (-20 * w0) + (s / w0) ** 2) / (1 + s / (20 * w0) + (s / w0) ** 2)
+    gain = 1e4 / (1 + s / (2 * np.pi * 1e-2)) / (1 + s / (2 * np.pi * 1e6)) * notch
+    if reads:
+        figure = loop.margin(frequency, gain)
+        assert figure["pm_deg"] == pytest.approx(exact_margin(1e4, [1e-2, 1e6])[1], abs=0.5)
+    else:
+        with pytest.raises(loop.LoopError, match="cannot decide its direction"):
+            loop.margin(frequency, gain)
 
 
 def test_phase_lead_past_zero_at_the_crossing_is_an_error():
@@ -331,34 +379,144 @@ def test_double_injection_recovers_the_true_loop_gain(tmp_path):
     assert not np.allclose(gain, amplifier, rtol=0.1)
 
 
-# Each decade's loop is 1e4 / ((1 + s/p1)(1 + s/p2)) with p1 = 100 Hz and
-# the second pole p2 = 1 / (2 pi Zo CL) set by the output resistance.  The
-# 0.5 MHz pole gives about 39 degrees, the others 52 to 76.
-@pytest.mark.parametrize("least", ["10p", "100p", "1n", "10n"])
-def test_least_margin_at_any_decade(tmp_path, least):
-    load_farad = 1e-12
-    others = iter([4e6, 1e6, 2e6])
-    expected = {}
-    for suffix in ("10p", "100p", "1n", "10n"):
-        second = 0.5e6 if suffix == least else next(others)
-        amplifier, output, load = two_port(1e4, 100.0, 1 / (2 * math.pi * second * load_farad), load_farad)
-        write_injections(tmp_path, suffix, amplifier, output, load)
-        expected[suffix] = exact_margin(1e4, [100.0, second])[1]
-    assert min(expected, key=expected.get) == least
+SUFFIXES = [suffix for suffix, _ in loop.CONDITIONS]
 
-    figures = loop.figures(tmp_path)
-    for suffix, margin in expected.items():
+
+def write_base(folder, capacitance=1e-12, conductance=0.0, frequency=1e6):
+    """v(photo) under 1 A into PHOTO, for a base of this capacitance and conductance."""
+    voltage = 1 / complex(conductance, 2 * math.pi * frequency * capacitance)
+    (folder / loop.BASE_DATA).write_text(" frequency v(photo) v(photo)\n"
+                                         f" {frequency:.9e} {voltage.real:.9e} {voltage.imag:.9e}\n")
+
+
+def write_conditions(folder, seconds, dark=None):
+    """One two-pole loop per condition, the second pole of each given in Hz.
+
+    Each loop is 1e4 / ((1 + s/p1)(1 + s/p2)) with p1 = 100 Hz and the
+    second pole p2 = 1 / (2 pi Zo CL) set by the output resistance.
+    With dark given as a gain, the dark loop is that gain flat.
+    """
+    load_farad = 1e-12
+    expected = {}
+    for suffix in SUFFIXES:
+        if suffix == loop.DARK and dark is not None:
+            amplifier = dark * np.ones_like(FREQUENCY, dtype=complex)
+            write_injections(folder, suffix, amplifier, 1e-3 * np.ones_like(FREQUENCY), 1e9 * np.ones_like(FREQUENCY))
+            continue
+        second = seconds[suffix]
+        amplifier, output, load = two_port(1e4, 100.0, 1 / (2 * math.pi * second * load_farad), load_farad)
+        write_injections(folder, suffix, amplifier, output, load)
+        expected[suffix] = exact_margin(1e4, [100.0, second])
+    write_base(folder)
+    return expected
+
+
+# The 0.5 MHz pole gives about 39 degrees, the others 52 to 76.
+@pytest.mark.parametrize("least", SUFFIXES)
+def test_least_margin_at_any_condition(tmp_path, least):
+    others = iter([4e6, 1e6, 2e6, 3e6, 1.5e6, 2.5e6, 5e6])
+    seconds = {suffix: 0.5e6 if suffix == least else next(others) for suffix in SUFFIXES}
+    expected = write_conditions(tmp_path, seconds)
+    margins = {suffix: value[1] for suffix, value in expected.items()}
+    assert min(margins, key=margins.get) == least
+
+    figures = loop.figures(tmp_path, 27.0)
+    for suffix, margin in margins.items():
         assert figures[f"pm_{suffix}_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["pm_min_deg"] == figures[f"pm_{least}_deg"]
-    assert figures["pm_min_deg"] == pytest.approx(expected[least], abs=0.5)
+    assert figures["pm_min_deg"] == pytest.approx(margins[least], abs=0.5)
+
+
+def test_every_condition_has_its_figure(tmp_path):
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES})
+    figures = loop.figures(tmp_path, 27.0)
+    for suffix in SUFFIXES:
+        assert f"pm_{suffix}_deg" in figures and f"ugf_{suffix}_hz" in figures
+
+
+@pytest.mark.parametrize("gain, peak_db", [(0.5, -6.02), (0.999, -0.0087), (1e-3, -60.0)])
+def test_dark_loop_below_unity_is_its_own_figure(tmp_path, gain, peak_db):
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES}, dark=gain)
+    figures = loop.figures(tmp_path, 27.0)
+    assert figures["peak_dark_db"] == pytest.approx(peak_db, abs=0.01)
+    assert "pm_dark_deg" not in figures
+    assert figures["pm_min_deg"] == pytest.approx(exact_margin(1e4, [100.0, 2e6])[1], abs=0.5)
+
+
+def test_dark_loop_above_unity_must_cross(tmp_path):
+    # a flat gain of 1.5 is no loop below unity, and it never falls through
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES}, dark=1.5)
+    with pytest.raises(loop.LoopError, match="at dark: loop gain does not cross unity"):
+        loop.figures(tmp_path, 27.0)
+
+
+def test_dark_loop_in_positive_feedback_is_an_error(tmp_path):
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES}, dark=-5.0)
+    with pytest.raises(loop.LoopError, match="at dark: positive feedback"):
+        loop.figures(tmp_path, 27.0)
+
+
+def test_lit_loop_below_unity_is_an_error(tmp_path):
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES})
+    write_injections(tmp_path, "1p", 0.5 * np.ones_like(FREQUENCY, dtype=complex),
+                     1e-3 * np.ones_like(FREQUENCY), 1e9 * np.ones_like(FREQUENCY))
+    with pytest.raises(loop.LoopError, match="at 1p: loop gain 0.5 .* never exceeds unity"):
+        loop.figures(tmp_path, 27.0)
+
+
+# ------------------------------------------------------------------
+# Base capacitance and the zero at 1 nA
+# ------------------------------------------------------------------
+def test_base_zero_ratio_by_hand(tmp_path):
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES})
+    write_base(tmp_path, capacitance=0.8e-12, conductance=1e-9 / 0.0259)
+    figures = loop.figures(tmp_path, 27.0)
+
+    # UT = 8.617e-5 x 300.15 = 25.865 mV, zero = 1 nA / (2 pi UT 0.8 pF) = 7.691 kHz
+    assert figures["cb_pf"] == pytest.approx(0.8, rel=1e-4)
+    assert figures["zero_1n_hz"] == pytest.approx(7691, rel=1e-3)
+    crossing = exact_margin(1e4, [100.0, 2e6])[0]
+    assert figures["zero_ratio_1n"] == pytest.approx(crossing / 7691, rel=0.01)
+
+
+def test_base_zero_follows_temperature(tmp_path):
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES})
+    cold = loop.figures(tmp_path, 27.0)["zero_1n_hz"]
+    hot = loop.figures(tmp_path, 85.0)["zero_1n_hz"]
+    assert hot / cold == pytest.approx(300.15 / 358.15, rel=1e-6)
+
+
+@pytest.mark.parametrize("capacitance, conductance, message", [
+    (-1e-12, 0.0, "not capacitive"),
+    (1e-12, 1e-4, "not capacitive at 1e\\+06 Hz"),
+])
+def test_base_that_is_no_capacitor_fails(tmp_path, capacitance, conductance, message):
+    write_base(tmp_path, capacitance, conductance)
+    with pytest.raises(loop.LoopError, match=message):
+        loop.base_capacitance(tmp_path / loop.BASE_DATA)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "AC data not found"),
+    (" frequency v(photo) v(photo)\n", "0 frequency points"),
+    (" frequency v(photo) v(photo)\n 1e6 1 2\n 2e6 1 2\n", "2 frequency points"),
+    (" frequency v(photo) v(photo)\n 1e5 0 -1e5\n", "read at 100000 Hz"),
+    (" frequency v(photo) v(photo)\n 1e6 0 x\n", "not a number"),
+    (" frequency v(photo) v(photo)\n 1e6 0\n", "expected 3 columns"),
+    (" frequency v(photo) v(photo)\n 1e6 0 0\n", "carries no signal"),
+])
+def test_garbled_base_record_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / loop.BASE_DATA).write_text(text)
+    with pytest.raises(loop.LoopError, match=message):
+        loop.base_capacitance(tmp_path / loop.BASE_DATA)
 
 
 def test_missing_record_fails(tmp_path):
-    amplifier, output, load = two_port(1e4, 100.0, 1e5, 1e-12)
-    for suffix in ("10p", "100p", "1n"):
-        write_injections(tmp_path, suffix, amplifier, output, load)
-    with pytest.raises(loop.LoopError, match="loop_10n_v.dat: AC data not found"):
-        loop.figures(tmp_path)
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES})
+    (tmp_path / "loop_100n_v.dat").unlink()
+    with pytest.raises(loop.LoopError, match="loop_100n_v.dat: AC data not found"):
+        loop.figures(tmp_path, 27.0)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -392,29 +550,31 @@ def test_bench_runs_on_the_schematic(rendered, tmp_path, capsys):
     pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
     printed = {name: float(value) for name, value in pairs}
     assert len(printed) == len(pairs)
-
-    decades = ("10p", "100p", "1n", "10n")
-    names = [f"{kind}_{suffix}_{unit}" for suffix in decades for kind, unit in (("dc", "db"), ("ugf", "hz"), ("pm", "deg"))]
-    assert sorted(printed) == sorted(names + ["pm_min_deg"])
     assert all(math.isfinite(value) for value in printed.values())
-    margins = [printed[f"pm_{suffix}_deg"] for suffix in decades]
-    assert printed["pm_min_deg"] == min(margins)
 
-    # The base zero moves a decade with each decade of photocurrent, so
-    # four equal loops mean the photocurrent never changed.
-    loops = {(printed[f"dc_{suffix}_db"], printed[f"ugf_{suffix}_hz"], printed[f"pm_{suffix}_deg"]) for suffix in decades}
-    assert len(loops) == len(decades)
+    # With no photocurrent at 27 C the kit's leakage leaves the emitter
+    # at femtoamperes, MPE off and g on the rail, so no loop is left.
+    lit = SUFFIXES[1:]
+    names = [f"{kind}_{suffix}_{unit}" for suffix in lit for kind, unit in (("dc", "db"), ("ugf", "hz"), ("pm", "deg"))]
+    extra = ["peak_dark_db", "pm_min_deg", "cb_pf", "zero_1n_hz", "zero_ratio_1n"]
+    assert sorted(printed) == sorted(names + extra)
+    assert printed["peak_dark_db"] < -20
+    assert printed["pm_min_deg"] == min(printed[f"pm_{suffix}_deg"] for suffix in lit)
 
-    for suffix in decades:
+    # The gain stage's tail follows the emitter current, so from 1 pA up
+    # the crossing rises about tenfold a decade, as the base zero does.
+    # Beta of the pnp, which doubles from 1 to 10 pA, adds to the step
+    # there, and moderate inversion takes from it at 100 nA.
+    decades = lit[1:]
+    for lower, upper in zip(decades, decades[1:]):
+        assert 3 < printed[f"ugf_{upper}_hz"] / printed[f"ugf_{lower}_hz"] < 25
+
+    for suffix in lit:
         # T(0) = gm_MPE r_e gm_D / g_g, with gm_MPE r_e between 0.4 and 1
         # and the intrinsic gain gm_D / g_g at g over 100.  The deck's gmin
         # of 1e-15 S at both drains on g keeps gm_D / g_g under 5e8 for
         # any gm_D below 1 uS.
         assert 30 < printed[f"dc_{suffix}_db"] < 180
-
-        # The crossing lies near gm_D / (2 pi n C_g), which for a gain
-        # stage of 0.1 to 1 uS on 0.1 to 10 pF of mirror gate is 1 kHz to 1 MHz.
-        assert 1e3 < printed[f"ugf_{suffix}_hz"] < 1e6
 
         # The floor is the locked row receptor_stability.  With g an
         # integrator and the emitter capacitive or resistive, the phase at
@@ -422,12 +582,17 @@ def test_bench_runs_on_the_schematic(rendered, tmp_path, capsys):
         # for the gate-drain feedthrough of MPE.
         assert 45 <= printed[f"pm_{suffix}_deg"] <= 95
 
+    # CB is two MIMs of 30 x 30 um, 2 fF/um2 on 30.15 um a side at tt,
+    # 3.636 pF, with a few fF of the pnp's junction beside them.
+    assert printed["cb_pf"] == pytest.approx(3.636, abs=0.03)
+    assert printed["zero_ratio_1n"] > 10
+
 
 def test_second_break_point_agrees(rendered, tmp_path):
     """The same loop broken at the input of the gain stage gives the same margin."""
     cell = (rendered / "cells" / "receptor.spice").read_text()
     at_gate = loop.run(rendered / "benches" / "loop.sp", write_header(tmp_path), rendered / "cells" / "receptor.spice",
-                       tmp_path / "gate")
+                       tmp_path / "gate", 27.0)
 
     # move the gain-stage input off e and rename the nets so that the
     # edit breaks the MD1 gate wire instead
@@ -441,8 +606,8 @@ def test_second_break_point_agrees(rendered, tmp_path):
                         f".include {tmp_path / 'header.spice'}\n.include {input_break}")
     folder = tmp_path / "input"
     spice.run(deck, folder, [])
-    at_input = loop.figures(folder)
-    for suffix in ("10p", "100p", "1n", "10n"):
+    at_input = loop.figures(folder, 27.0)
+    for suffix in SUFFIXES[1:]:
         assert at_input[f"pm_{suffix}_deg"] == pytest.approx(at_gate[f"pm_{suffix}_deg"], abs=3.0)
         assert at_input[f"ugf_{suffix}_hz"] == pytest.approx(at_gate[f"ugf_{suffix}_hz"], rel=0.1)
 
@@ -458,10 +623,19 @@ def write_header(folder):
 # The command under signoff
 # ------------------------------------------------------------------
 def test_command_needs_the_signoff_environment(monkeypatch, capsys):
-    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert loop.main([]) == 1
-    assert "SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR not set" in capsys.readouterr().err
+    assert "SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR, SIGNOFF_TEMP not set" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_garbled_temperature(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27C")
+    assert loop.main([]) == 1
+    assert "SIGNOFF_TEMP is '27C', not a temperature" in capsys.readouterr().err
 
 
 def test_failed_edit_fails_the_command(rendered, tmp_path, monkeypatch, capsys):
@@ -470,6 +644,7 @@ def test_failed_edit_fails_the_command(rendered, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert loop.main(["--deck", str(rendered / "benches" / "loop.sp")]) == 1
     captured = capsys.readouterr()
     assert "drives OUT" in captured.err
@@ -480,5 +655,6 @@ def test_missing_netlist_fails_the_command(rendered, tmp_path, monkeypatch, caps
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "nothing.spice"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert loop.main(["--deck", str(rendered / "benches" / "loop.sp")]) == 1
     assert "netlist not found" in capsys.readouterr().err

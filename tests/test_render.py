@@ -131,12 +131,12 @@ def written_files(project):
 
 
 # The first "w    = 10.0" is MN2, "l    = 0.5" MD1, "w    = 1.0" MD1,
-# "l    = 4.0" MT and "w    = 2.0" MPE.
+# "l    = 4.0" MNR and "w    = 2.0" MPE.
 BAD_SIZINGS = [
     pytest.param("w    = 10.0", 'w    = "10"', "fet MN2 has w = '10', which is not a number", id="w-string"),
     pytest.param("l    = 0.5", 'l    = "0.5"', "fet MD1 has l = '0.5', which is not a number", id="l-string"),
     pytest.param("w    = 1.0", "w    = true", "fet MD1 has w = true, which is not a number", id="w-bool"),
-    pytest.param("l    = 4.0", "l    = nan", "fet MT has l = nan, which is not a number", id="l-nan"),
+    pytest.param("l    = 4.0", "l    = nan", "fet MNR has l = nan, which is not a number", id="l-nan"),
     pytest.param("w    = 2.0", "w    = inf", "fet MPE has w = inf, which is not a number", id="w-inf"),
     pytest.param("w    = 10.0", "w    = 0", "fet MN2 has w = 0, which is not positive", id="w-zero"),
     pytest.param("w    = 10.0", "w    = 0.419", "fet MN2 has w = 0.419 um, below the kit's least w of 0.42 um",

@@ -8,18 +8,26 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rungm import corners, measure, spice
+from rungm import kick, loop, measure
 
 ROOT      = Path(__file__).resolve().parent.parent
 LIMITS    = ROOT / "signoff" / "frontend.limits.toml"
-RUNS      = ["photo_10p", "photo_100p", "photo_1n", "photo_10n",
-             "out_10p", "out_100p", "out_1n", "out_10n", "dark"]
-
-# late window as the bench writes it, 0.2 us apart
-TIMES     = np.linspace(measure.WINDOW_START, measure.WINDOW_STOP, 501)
-AGE       = TIMES - measure.WINDOW_START
-DARK_STEP = 20e-6
 HEADER    = " time            v(out)         "
+
+# Loop crossings in Hz and the dark window in s, as python3 -m rungm.loop
+# and python3 -m rungm.kick print them for the schematic at tt with a
+# 20 x 20 um base capacitor and a 10 um tail device.  With no
+# photocurrent the loop gain stays below unity.
+CROSSINGS = {"ugf_10f_hz": 6.308, "ugf_1p_hz": 92.78, "ugf_10p_hz": 1415.0, "ugf_100p_hz": 15350.0,
+             "ugf_1n_hz": 133500.0, "ugf_10n_hz": 1.125e6, "ugf_100n_hz": 5.904e6}
+PRINTED   = {"window_dark_start": 2.196, "window_dark_stop": 2.989, "dark_last_s": 2.989}
+
+TIMES     = kick.run_times(kick.crossings(CROSSINGS))
+WINDOWS   = kick.windows(TIMES, PRINTED)
+RUNS      = list(WINDOWS)
+
+# the bench steps a hundredth of a period across five periods
+POINTS    = 501
 
 
 def spec_row(name):
@@ -28,128 +36,181 @@ def spec_row(name):
     return next(row for row in rows if row["name"] == name)
 
 
-def settling(amplitude=10e-3, tau=90e-6, level=0.62):
-    return level + amplitude * np.exp(-AGE / tau)
+def window(name):
+    start, stop = WINDOWS[name]
+    return np.linspace(start, stop, POINTS)
 
 
-def decline(slope=0.1, offset=0.0, level=-0.45):
-    return level - slope * np.log(TIMES - DARK_STEP + offset)
+def period(name):
+    suffix = loop.DARK if name == "dark" else name.split("_", 1)[1]
+    return TIMES[f"period_{suffix}"]
 
 
-def sine(amplitude, period=7e-6, phase=0.3, tau=math.inf):
-    return amplitude * np.exp(-AGE / tau) * np.sin(2 * math.pi * AGE / period + phase)
+def settling(times, amplitude=10e-3, tau=0.9, level=0.62):
+    """Exponential settling, amplitude at the window's start, tau in window lengths."""
+    length = times[-1] - times[0]
+    return level + amplitude * np.exp(-(times - times[0]) / (tau * length))
 
 
-def write_run(path, volts, times=TIMES):
+def decline(times, slope=0.1, offset=0.0, level=0.25):
+    """Logarithmic decline after the dark step at the kick time."""
+    return level - slope * np.log(times - kick.KICK_TIME + offset)
+
+
+def sine(times, amplitude, cycle, phase=0.3, decay=math.inf):
+    age = times - times[0]
+    return amplitude * np.exp(-age / decay) * np.sin(2 * math.pi * age / cycle + phase)
+
+
+def base(name, times):
+    return decline(times) if name == "dark" else settling(times)
+
+
+def write_run(path, volts, times):
     rows = [f" {time:.8e}  {volt:.8e} " for time, volt in zip(times, volts)]
     path.write_text("\n".join([HEADER, *rows]) + "\n")
     return path
-
-
-# the deck's own figures, as ngspice prints them into the run log
-PRINTED = {"recovery_1n_us": "362.512", "kick_dim_mv": "30.2231", "left_dim_mv": "8.91823",
-           "kick_bright_mv": "30.7367", "left_bright_mv": "-0.0986"}
-
-
-def write_log(folder, printed=None, extra_lines=()):
-    printed = PRINTED if printed is None else printed
-    lines = ["No. of Data Rows : 1534", *(f"{name} = {value}" for name, value in printed.items()), *extra_lines]
-    (folder / measure.KICK_LOG).write_text("\n".join(lines) + "\n")
 
 
 def write_folder(folder, extra=None):
     """Clean settling in every run, with the given waveforms added to the named ones."""
     extra = extra or {}
     for name in RUNS:
-        volts = decline() if name == "dark" else settling()
-        write_run(folder / f"kick_{name}.dat", volts + extra.get(name, 0.0))
-    write_log(folder)
+        times = window(name)
+        added = extra[name](times) if name in extra else 0.0
+        write_run(folder / f"kick_{name}.dat", base(name, times) + added, times)
     return folder
 
 
-def ring(tmp_path, volts, name="photo_1n"):
-    path = write_run(tmp_path / f"kick_{name}.dat", volts)
-    return measure.ring(path, *measure.kick_runs()[name])
+def ring(tmp_path, volts, name, times=None):
+    times = window(name) if times is None else times
+    path = write_run(tmp_path / f"kick_{name}.dat", volts, times)
+    shape = measure.logarithm if name == "dark" else measure.exponential
+    return measure.ring(path, *WINDOWS[name], shape)
 
 
 # ------------------------------------------------------------------
-# clean settling reads nothing
+# Clean settling
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("amplitude, tau", [(10e-3, 90e-6), (-25e-3, 30e-6), (40e-3, 400e-6)])
-def test_clean_exponential(tmp_path, amplitude, tau):
-    assert ring(tmp_path, settling(amplitude, tau)) < 0.1
-
-
-@pytest.mark.parametrize("slope, offset", [(0.1, 0.0), (0.06, -68e-6), (0.08, 30e-6)])
-def test_clean_logarithmic_decline(tmp_path, slope, offset):
-    volts = decline(slope, offset)
-    assert 20e-3 < volts[0] - volts[-1] < 60e-3
-    assert ring(tmp_path, volts, "dark") < 0.1
-
-
-@pytest.mark.parametrize("name, volts", [
-    ("photo_10p", 0.40 + 3e-3 * AGE / 100e-6),
-    ("out_10p", 0.40 - 20e-3 * AGE / 100e-6),
-    ("out_10n", settling(50e-3, 2e-3)),
-    ("dark", 0.25 - 20e-3 * AGE / 100e-6),
-])
-def test_slow_drift(tmp_path, name, volts):
+@pytest.mark.parametrize("name", ["photo_1n", "out_10f"])
+@pytest.mark.parametrize("amplitude, tau", [(10e-3, 0.9), (-25e-3, 0.3), (40e-3, 4.0)])
+def test_clean_exponential(tmp_path, name, amplitude, tau):
+    times = window(name)
+    volts = settling(times, amplitude, tau)
+    assert abs(volts[0] - volts[-1]) > 5e-3
     assert ring(tmp_path, volts, name) < 0.1
 
 
+# The window opens 2.196 s after the dark step and lasts 0.793 s, so the
+# offsets put the age at its start at 0.37, 2.8 and 40 window lengths.
+@pytest.mark.parametrize("slope, offset", [(0.1, 0.0), (0.06, -1.9), (0.2, 30.0)])
+def test_clean_logarithmic_decline(tmp_path, slope, offset):
+    times = window("dark")
+    volts = decline(times, slope, offset)
+    assert volts[0] - volts[-1] > 2e-3
+    assert ring(tmp_path, volts, "dark") < 0.1
+
+
+@pytest.mark.parametrize("name, drift", [
+    ("photo_10p", lambda times: 3e-3 * (times - times[0]) / (times[-1] - times[0])),
+    ("out_10f", lambda times: -20e-3 * (times - times[0]) / (times[-1] - times[0])),
+    ("out_100n", lambda times: settling(times, 50e-3, 20.0) - 0.62),
+    ("dark", lambda times: -20e-3 * (times - times[0]) / (times[-1] - times[0])),
+])
+def test_slow_drift(tmp_path, name, drift):
+    times = window(name)
+    level = 0.25 if name == "dark" else 0.40
+    assert ring(tmp_path, level + drift(times), name) < 0.1
+
+
 # ------------------------------------------------------------------
-# rings on top of the settling
+# Rings on top of the settling
 # ------------------------------------------------------------------
+@pytest.mark.parametrize("cycles", [1.0, 1.3])
 @pytest.mark.parametrize("phase", [0.0, 1.5, 4.0])
-@pytest.mark.parametrize("name", ["out_100p", "dark"])
-def test_sustained_sine(tmp_path, name, phase):
-    base = decline() if name == "dark" else settling()
-    assert ring(tmp_path, base + sine(0.5e-3, phase=phase), name) == pytest.approx(1.0, rel=0.1)
+@pytest.mark.parametrize("name", ["out_100p", "photo_10f", "dark"])
+def test_sustained_sine(tmp_path, name, phase, cycles):
+    # cycles per crossing period, so 5 or 6.5 cycles in the window
+    times = window(name)
+    wave = sine(times, 0.5e-3, period(name) / cycles, phase)
+    assert ring(tmp_path, base(name, times) + wave, name) == pytest.approx(1.0, rel=0.05)
 
 
 @pytest.mark.parametrize("phase", [0.0, 2.5])
-def test_decaying_sine(tmp_path, phase):
-    wave = sine(1e-3, period=5e-6, phase=phase, tau=40e-6)
-    assert ring(tmp_path, settling() + wave) == pytest.approx(1e3 * np.ptp(wave), rel=0.1)
+@pytest.mark.parametrize("name", ["photo_1n", "dark"])
+def test_decaying_sine(tmp_path, name, phase):
+    times = window(name)
+    wave = sine(times, 1e-3, period(name), phase, decay=8 * period(name))
+    assert ring(tmp_path, base(name, times) + wave, name) == pytest.approx(1e3 * np.ptp(wave), rel=0.1)
 
 
 @pytest.mark.parametrize("phase", [0.0, 0.7, 2.5])
-@pytest.mark.parametrize("name", ["photo_10n", "dark"])
+@pytest.mark.parametrize("name", ["photo_10n", "out_1p", "dark"])
 @pytest.mark.parametrize("spread, inside", [(1.05, False), (0.95, True)])
 def test_ring_near_limit(tmp_path, name, phase, spread, inside):
     row = spec_row("receptor_ring")
-    base = decline() if name == "dark" else settling()
-    figure = ring(tmp_path, base + sine(0.5e-3 * spread, phase=phase), name)
+    times = window(name)
+    figure = ring(tmp_path, base(name, times) + sine(times, 0.5e-3 * spread, period(name), phase), name)
     assert figure == pytest.approx(spread, rel=0.02)
     assert bool(figure <= row["max"]) is inside
 
 
+# A ring at the lowest decade's crossing that grows or decays by 3% a
+# period.  Its peak-to-peak in the window is set to 1.05 or 0.95 mV, on
+# top of an exponential settling with a time constant of three periods.
+@pytest.mark.parametrize("phase", [0.0, 2.0])
+@pytest.mark.parametrize("growth", [0.03, -0.03])
+@pytest.mark.parametrize("spread, inside", [(1.05, False), (0.95, True)])
+@pytest.mark.parametrize("suffix, crossing", [("1p", 92.78), ("10f", 6.308)])
+def test_slow_ring_at_the_lowest_decade(tmp_path, suffix, crossing, spread, inside, growth, phase):
+    row = spec_row("receptor_ring")
+    times = kick.run_times({loop.DARK: crossing, suffix: crossing})
+    start, stop = times[f"start_{suffix}"], times[f"stop_{suffix}"]
+    cycle = 1 / crossing
+    samples = np.linspace(start, stop, POINTS)
+
+    envelope = (1 + growth) ** ((samples - start) / cycle)
+    wave = envelope * np.sin(2 * math.pi * (samples - kick.KICK_TIME) / cycle + phase)
+    wave *= spread * 1e-3 / np.ptp(wave)
+    volts = 0.3 + 10e-3 * np.exp(-(samples - kick.KICK_TIME) / (3 * cycle)) + wave
+
+    path = write_run(tmp_path / f"kick_photo_{suffix}.dat", volts, samples)
+    figure = measure.ring(path, start, stop, measure.exponential)
+    assert figure == pytest.approx(spread, rel=0.03)
+    assert bool(figure <= row["max"]) is inside
+
+
 # ------------------------------------------------------------------
-# the largest run sets ring_mv
+# The largest run sets ring_mv
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("largest", ["photo_10p", "out_10p", "dark"])
+def test_runs_in_order():
+    assert RUNS[0] == "photo_dark"
+    assert RUNS[len(RUNS) // 2] == "out_dark"
+    assert RUNS[-1] == "dark"
+
+
+@pytest.mark.parametrize("largest", ["photo_dark", "out_dark", "dark"])
 def test_largest_run_wins(tmp_path, largest):
-    extra = {name: sine(0.1e-3 + 0.05e-3 * index, phase=index) for index, name in enumerate(RUNS)}
-    extra[largest] = sine(0.8e-3)
-    figures = measure.kick(write_folder(tmp_path, extra))
+    def ringing(amplitude, name, phase):
+        return lambda times: sine(times, amplitude, period(name), phase)
+
+    extra = {name: ringing(0.1e-3 + 0.02e-3 * index, name, index) for index, name in enumerate(RUNS)}
+    extra[largest] = ringing(0.8e-3, largest, 0.3)
+    figures = measure.rings(write_folder(tmp_path, extra), WINDOWS)
+    assert list(figures) == ["ring_mv"] + [f"ring_{name}_mv" for name in RUNS]
     rings = [figures[f"ring_{name}_mv"] for name in RUNS]
     assert len(set(np.round(rings, 3))) == len(RUNS)
     assert figures["ring_mv"] == max(rings) == figures[f"ring_{largest}_mv"]
     assert figures["ring_mv"] == pytest.approx(1.6, rel=0.02)
 
 
-def test_command_prints_figures(tmp_path, capsys, monkeypatch):
-    write_folder(tmp_path, {"out_1n": sine(0.3e-3)})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["kick"]) == 0
-    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
-    assert [name for name, _ in pairs] == ["ring_mv"] + [f"ring_{name}_mv" for name in RUNS]
-    printed = {name: float(value) for name, value in pairs}
-    assert printed["ring_mv"] == printed["ring_out_1n_mv"] == pytest.approx(0.6, rel=0.02)
+def test_clean_folder_reads_nothing(tmp_path):
+    figures = measure.rings(write_folder(tmp_path), WINDOWS)
+    assert figures["ring_mv"] < 0.1
 
 
 # ------------------------------------------------------------------
-# bad input
+# Bad input
 # ------------------------------------------------------------------
 def replace_line(path, number, text):
     lines = path.read_text().splitlines()
@@ -164,96 +225,78 @@ def swap_times(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def repeat_time(path):
+    lines = path.read_text().splitlines()
+    lines[101] = f"{lines[100].split()[0]} {lines[101].split()[1]}"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def rewrite(path, select):
+    times = window("out_10n")
+    write_run(path, settling(times)[select], times[select])
+
+
+# The out_10n window runs from 20 us + 10 / 1.125 MHz = 28.8889 us for
+# 5 / 1.125 MHz = 4.4444 us.
+SHORT = "the window is 2.88889e-05 to 3.33333e-05 s"
+
+
 @pytest.mark.parametrize("spoil, message", [
-    (lambda path: path.unlink(), "not found"),
-    (lambda path: replace_line(path, 40, " 2.07600000e-04  8.1x-01 "), ":40: not a number"),
-    (lambda path: replace_line(path, 40, " 2.07600000e-04 "), ":40: expected 2 numbers"),
-    (lambda path: replace_line(path, 40, " 2.07600000e-04  nan "), ":40: value is not finite"),
-    (lambda path: replace_line(path, 40, " 2.07600000e-04  inf "), ":40: value is not finite"),
+    (lambda path: path.unlink(), "data file not found"),
+    (lambda path: replace_line(path, 40, " 2.92000000e-05  8.1x-01 "), ":40: not a number"),
+    (lambda path: replace_line(path, 40, " 2.92000000e-05 "), ":40: expected 2 numbers"),
+    (lambda path: replace_line(path, 40, " 2.92000000e-05  6.2e-01  1.0 "), ":40: expected 2 numbers"),
+    (lambda path: replace_line(path, 40, " 2.92000000e-05  nan "), ":40: value is not finite"),
+    (lambda path: replace_line(path, 40, " 2.92000000e-05  inf "), ":40: value is not finite"),
     (lambda path: replace_line(path, 1, " time            v(photo)       "), ":1: expected the header"),
     (lambda path: path.write_text(HEADER + "\n"), "no data"),
+    (lambda path: path.write_text(""), "no data"),
     (swap_times, "time does not rise"),
-    (lambda path: write_run(path, settling()[:251], TIMES[:251]), "the window is 200 to 300 us"),
-    (lambda path: write_run(path, settling()[10:], TIMES[10:]), "the window is 200 to 300 us"),
-    (lambda path: write_run(path, settling()[::2], TIMES[::2]), "fewer than 400"),
+    (repeat_time, "time does not rise"),
+    (lambda path: rewrite(path, slice(0, 251)), SHORT),
+    (lambda path: rewrite(path, slice(10, None)), SHORT),
+    (lambda path: rewrite(path, slice(None, None, 2)), "251 points in the window, fewer than 400"),
 ])
-def test_bad_run_fails(tmp_path, capsys, spoil, message):
-    write_folder(tmp_path)
+def test_bad_run_fails(tmp_path, spoil, message):
+    rewrite(tmp_path / "kick_out_10n.dat", slice(None))
     spoil(tmp_path / "kick_out_10n.dat")
-    assert measure.main(["kick", str(tmp_path)]) == 1
-    error = capsys.readouterr().err
-    assert "kick_out_10n.dat" in error and message in error
+    with pytest.raises(measure.MeasureError) as raised:
+        measure.rings(tmp_path, {"out_10n": WINDOWS["out_10n"]})
+    assert str(tmp_path / "kick_out_10n.dat") in str(raised.value)
+    assert message in str(raised.value)
 
 
-def without(name):
-    return {key: value for key, value in PRINTED.items() if key != name}
-
-
-@pytest.mark.parametrize("printed, extra_lines, message", [
-    (without("left_dim_mv"), (), "no value printed for left_dim_mv"),
-    (without("recovery_1n_us"), (), "no value printed for recovery_1n_us"),
-    ({**PRINTED, "kick_dim_mv": ""}, (), "unparsed value for kick_dim_mv"),
-    ({**PRINTED, "left_bright_mv": "0.03x"}, (), "unparsed value for left_bright_mv"),
-    ({**PRINTED, "left_dim_mv": "nan"}, (), "unparsed value for left_dim_mv"),
-    (PRINTED, ("left_dim_mv = 8.5",), "left_dim_mv printed twice"),
-    (PRINTED, ("Error: measure  peak  max(TRIG) : no such vector as 'v(outt)'",), ":7: ngspice error"),
-    ({**PRINTED, "recovery_1n_us": "-362.512"}, (), "recovery_1n_us = -362.512, expected above zero"),
-    ({**PRINTED, "recovery_1n_us": "0"}, (), "recovery_1n_us = 0, expected above zero"),
-    ({**PRINTED, "kick_dim_mv": "-30.2231"}, (), "kick_dim_mv = -30.2231, expected above zero"),
-    ({**PRINTED, "kick_dim_mv": "0"}, (), "kick_dim_mv = 0, expected above zero"),
-    ({**PRINTED, "kick_bright_mv": "-30.7367"}, (), "kick_bright_mv = -30.7367, expected above zero"),
-    ({**PRINTED, "kick_bright_mv": "0"}, (), "kick_bright_mv = 0, expected above zero"),
-])
-def test_bad_printed_figure_fails(tmp_path, capsys, printed, extra_lines, message):
+def test_bad_run_among_good_ones_is_named(tmp_path):
     write_folder(tmp_path)
-    write_log(tmp_path, printed, extra_lines)
-    assert measure.main(["kick", str(tmp_path)]) == 1
-    error = capsys.readouterr().err
-    assert "run.log" in error and message in error
-
-
-def test_missing_run_log_fails(tmp_path, capsys):
-    write_folder(tmp_path)
-    (tmp_path / measure.KICK_LOG).unlink()
-    assert measure.main(["kick", str(tmp_path)]) == 1
-    assert "run log not found" in capsys.readouterr().err
-
-
-def test_negative_left_is_a_figure(tmp_path):
-    # OUT may settle from below, so only the kicks and the recovery must be positive
-    write_folder(tmp_path)
-    write_log(tmp_path, {**PRINTED, "left_dim_mv": "-8.91823"})
-    assert measure.kick(tmp_path)["ring_mv"] < 0.1
+    replace_line(tmp_path / "kick_out_10n.dat", 40, " 2.92000000e-05  nan ")
+    with pytest.raises(measure.MeasureError) as raised:
+        measure.rings(tmp_path, WINDOWS)
+    assert f"{tmp_path / 'kick_out_10n.dat'}:40: value is not finite" in str(raised.value)
 
 
 def test_headless_file_fails(tmp_path):
-    path = write_run(tmp_path / "kick_dark.dat", decline())
+    times = window("dark")
+    path = write_run(tmp_path / "kick_dark.dat", decline(times), times)
     path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
-    with pytest.raises(measure.MeasureError, match="expected the header"):
-        measure.ring(path, *measure.kick_runs()["dark"])
+    with pytest.raises(measure.MeasureError, match="kick_dark.dat:1: expected the header"):
+        measure.ring(path, *WINDOWS["dark"], measure.logarithm)
 
 
-# ------------------------------------------------------------------
-# the bench itself at tt
-# ------------------------------------------------------------------
-def test_bench_runs_at_tt(rendered_project, tmp_path):
-    build = rendered_project / "build"
-    cell = (build / "cells" / "receptor.spice").read_text()
-    bench = (build / "benches" / "kick.sp").read_text()
-    run = tmp_path / "run"
-    deck = spice.schematic_deck(bench, cell, corners.header("tt"))
-    printed = spice.run(deck, run, list(measure.KICK_PRINTED))
+def test_first_point_after_the_tran_start_is_read(tmp_path):
+    # ngspice writes its first point up to one step after the tran start
+    times = window("out_10n")
+    times[0] += 0.5 * (times[1] - times[0])
+    assert ring(tmp_path, settling(times), "out_10n", times) < 0.1
 
-    # the post reads the run log that signoff writes as run.log
-    figures = measure.kick(run, log="ngspice.log")
-    assert list(figures) == ["ring_mv"] + [f"ring_{name}_mv" for name in RUNS]
-    assert all(math.isfinite(value) for value in figures.values())
-    assert figures["ring_mv"] < spec_row("receptor_ring")["max"]
 
-    # schematic at tt: 1 fC on about 22 fF of OUT, most of it left at
-    # 160 pA and almost none at 1 nA, and a recovery of hundreds of us
-    assert 20 < printed["kick_dim_mv"] < 80
-    assert 20 < printed["kick_bright_mv"] < 80
-    assert 2 < printed["left_dim_mv"] < 20
-    assert abs(printed["left_bright_mv"]) < 0.5
-    assert 50 < printed["recovery_1n_us"] < 2000
+@pytest.mark.parametrize("start, stop", [(1.0, 1.0), (1.0, 0.5), (-0.1, 0.5)])
+def test_empty_window_fails(tmp_path, start, stop):
+    times = window("dark")
+    path = write_run(tmp_path / "kick_dark.dat", decline(times), times)
+    with pytest.raises(measure.MeasureError, match="kick_dark.dat: window .* is empty"):
+        measure.ring(path, start, stop, measure.logarithm)
+
+
+def test_no_runs_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no kick runs"):
+        measure.rings(tmp_path, {})

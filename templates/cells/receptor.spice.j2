@@ -37,7 +37,7 @@ XQ1 VSS PHOTO e {{ pnp.Q1 }}
 {{- fet("MD2", "g", "vref", "tail", "VSS") }}
 {{- fet("ML1", "d1", "d1", "VDD", "VDD") }}
 {{- fet("ML2", "g", "d1", "VDD", "VDD") }}
-{{- fet("MT", "tail", "IBIAS", "VSS", "VSS") }}
+{{- fet("MT", "tail", "mid", "VSS", "VSS") }}
 
 * emitter reference and bias
 {{- fet("MPR", "vref", "vref", "VDD", "VDD") }}

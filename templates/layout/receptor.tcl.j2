@@ -332,7 +332,7 @@ set block_size   [expr {$pnp_size + 2 * $block_inset}]
 set row_x $block_size
 set nfet_row    {MD1 0 MD2 1 MT 0 MNR 0 MBD 0}
 set pfet_row    [list {MPE 0 MPA 0} {ML1 0 ML2 1} {MPR 0}]
-set track_order {IBIAS tail d1 vref g e OUT}
+set track_order {IBIAS mid tail d1 vref g e OUT}
 
 set channel {
     MPE d e     MPE g g
@@ -342,7 +342,7 @@ set channel {
     MPR d vref  MPR g vref
     MD1 d d1    MD1 g e     MD1 s tail
     MD2 d g     MD2 g vref
-    MT  d tail  MT  g IBIAS
+    MT  d tail  MT  g mid
     MNR d vref  MNR g IBIAS
     MBD d IBIAS MBD g IBIAS
 }
@@ -609,13 +609,15 @@ foreach {name terminal net} $channel {
     stub $name $terminal $net
 }
 
-# Output lands on the stack's drain strip.
-via1 [geo MN2 drain] $track_y(OUT)
-foreach net {IBIAS tail d1 vref g} {
+# Stack drains to the output and midpoint tracks.  A tail as tall as
+# the stack lifts every track above the drain strips, so the stack
+# takes stubs like the other fets.
+stub MN2 d OUT
+stub MN1 d mid
+foreach net {IBIAS mid tail d1 vref g OUT} {
     set span($net) [track $net]
 }
-set span(e)   [track e [list $pnp_centre_x]]
-set span(OUT) [track OUT [list [geo MN2 drain]]]
+set span(e) [track e [list $pnp_centre_x]]
 
 # ------------------------------------------------------------------
 # Rails

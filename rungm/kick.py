@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------
+# kick.py    receptor ring after charge kicks, dark to 100 nA
+# ------------------------------------------------------------------
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from rungm import corners, loop, measure, spice
+
+# kicks, steps and the dark step all start here
+KICK_TIME        = 20e-6
+
+# ring window of each run, in periods of its condition's crossing
+WAIT_PERIODS     = 10
+READ_PERIODS     = 5
+STEPS_PER_PERIOD = 100
+
+# The dark run ends where the emitter current comes within this factor
+# of its value with no photocurrent, or at DARK_LIMIT.  At 27 C the
+# kit's leakage leaves femtoamperes, so only the limit ends it there.
+FLOOR_FACTOR     = 2
+DARK_LIMIT       = 10.0
+
+# photocurrent steps of a tenth, for the overshoot
+STEP_CONDITIONS  = ("1p", "100n")
+
+TIMES_FILE       = "kick_times.spice"
+SOURCES          = ("photo", "out")
+
+# figures that the deck prints itself
+PRINTED          = ("dark_floor_pa", "dark_end_s", "window_dark_start", "window_dark_stop", "dark_last_s",
+                    "dark_ie_end_pa", "recovery_1n_us", "kick_dim_mv", "left_dim_mv", "kick_bright_mv",
+                    "left_bright_mv")
+POSITIVE         = ("recovery_1n_us", "kick_dim_mv", "kick_bright_mv")
+
+
+class KickError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Run times
+# ------------------------------------------------------------------
+def crossings(figures):
+    """Crossing frequency of every light condition from the loop figures.
+
+    With no photocurrent and a loop gain below unity there is no
+    crossing, so that run takes the slowest crossing of the others.
+    """
+    found = {}
+    for suffix, _ in loop.CONDITIONS:
+        name = f"ugf_{suffix}_hz"
+        if name in figures:
+            found[suffix] = figures[name]
+        elif suffix != loop.DARK:
+            raise KickError(f"the loop figures hold no crossing at {suffix}")
+    for suffix, frequency in found.items():
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise KickError(f"crossing at {suffix} is {frequency:g} Hz")
+    if loop.DARK not in found:
+        found[loop.DARK] = min(found.values())
+    return {suffix: found[suffix] for suffix, _ in loop.CONDITIONS}
+
+
+def run_times(frequencies):
+    """Max step, window start and stop of each condition, and the dark run's bounds, in s."""
+    times = {}
+    for suffix, frequency in frequencies.items():
+        period = 1.0 / frequency
+        start = KICK_TIME + WAIT_PERIODS * period
+        times[f"step_{suffix}"] = period / STEPS_PER_PERIOD
+        times[f"start_{suffix}"] = start
+        times[f"stop_{suffix}"] = start + READ_PERIODS * period
+        times[f"period_{suffix}"] = period
+    period = times[f"period_{loop.DARK}"]
+    times["dark_limit"] = DARK_LIMIT
+    times["dark_stop"] = DARK_LIMIT + (WAIT_PERIODS + READ_PERIODS + 1) * period
+    return times
+
+
+def times_file(times):
+    return "".join(f".csparam {name} = {value:.9g}\n" for name, value in times.items())
+
+
+# ------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------
+def deck(template, header_path, netlist_path, times_path):
+    lines = template.splitlines()
+    cell = [i for i, line in enumerate(lines) if re.match(r"\.include\s+\S*receptor\.spice\s*$", line.strip())]
+    timing = [i for i, line in enumerate(lines) if line.strip() == f".include {TIMES_FILE}"]
+    if len(cell) != 1 or len(timing) != 1:
+        raise KickError(f"kick deck must include the receptor netlist and {TIMES_FILE} once each")
+    lines[timing[0]] = f".include {times_path}"
+    lines[cell[0]:cell[0] + 1] = [f".include {header_path}", f".include {netlist_path}"]
+    return "\n".join(lines) + "\n"
+
+
+def windows(times, printed):
+    """Ring window of every kick run, by the name of its data file."""
+    result = {}
+    for source in SOURCES:
+        for suffix, _ in loop.CONDITIONS:
+            result[f"{source}_{suffix}"] = (times[f"start_{suffix}"], times[f"stop_{suffix}"])
+    start, stop = printed["window_dark_start"], printed["window_dark_stop"]
+    if printed["dark_last_s"] < stop * (1 - 1e-6):
+        raise KickError(f"dark run ended at {printed['dark_last_s']:g} s, before its window closed at {stop:g} s")
+    result["dark"] = (start, stop)
+    return result
+
+
+def run(template_path, loop_template_path, header_path, netlist_path, folder, temperature):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        loop_figures = loop.run(loop_template_path, header_path, netlist_path, folder / "loop", temperature)
+    except loop.LoopError as error:
+        raise KickError(f"loop run: {error}") from None
+    times = run_times(crossings(loop_figures))
+    times_path = folder / TIMES_FILE
+    times_path.write_text(times_file(times))
+
+    try:
+        source = Path(netlist_path).read_text()
+    except FileNotFoundError:
+        raise KickError(f"{netlist_path}: netlist not found") from None
+    try:
+        sensed = loop.sense_netlist(source)
+    except loop.LoopError as error:
+        raise KickError(str(error)) from None
+    sensed_path = folder / "receptor_sense.spice"
+    sensed_path.write_text(sensed)
+
+    try:
+        template = Path(template_path).read_text()
+    except FileNotFoundError:
+        raise KickError(f"{template_path}: kick deck not found; run rungm netlist") from None
+    for path in folder.glob("kick_*.dat"):
+        path.unlink()
+    text = deck(template, Path(header_path).resolve(), sensed_path.resolve(), times_path.resolve())
+    try:
+        printed = spice.run(text, folder, list(PRINTED))
+    except spice.SpiceError as error:
+        raise KickError(str(error)) from None
+    for name in POSITIVE:
+        if printed[name] <= 0:
+            raise KickError(f"{name} = {printed[name]:g}, expected above zero")
+
+    try:
+        rings = measure.rings(folder, windows(times, printed))
+        overshoots = {f"overshoot_{suffix}_pct": measure.overshoot(folder / f"kick_step_{suffix}.dat", KICK_TIME)
+                      for suffix in STEP_CONDITIONS}
+    except measure.MeasureError as error:
+        raise KickError(str(error)) from None
+    return {**rings, **overshoots, **printed,
+            **{f"period_{suffix}_us": 1e6 * times[f"period_{suffix}"] for suffix, _ in loop.CONDITIONS}}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rungm.kick")
+    parser.add_argument("--deck", default="build/benches/kick.sp", help="rendered kick deck")
+    parser.add_argument("--loop-deck", default="build/benches/loop.sp", help="rendered loop deck")
+    parser.add_argument("--schematic", help="receptor netlist for a run outside signoff")
+    parser.add_argument("--corner", help="corner of a run outside signoff")
+    parser.add_argument("--dir", help="run folder of a run outside signoff")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.schematic:
+            if not arguments.corner or not arguments.dir:
+                raise KickError("--schematic needs --corner and --dir")
+            folder = Path(arguments.dir)
+            folder.mkdir(parents=True, exist_ok=True)
+            header_path = folder / "header.spice"
+            header_path.write_text(corners.header(arguments.corner))
+            netlist_path = arguments.schematic
+            temperature = corners.temperature(arguments.corner)
+        else:
+            netlist_path, header_path, folder, temperature = loop.signoff_environment()
+        result = run(arguments.deck, arguments.loop_deck, header_path, netlist_path, folder, temperature)
+    except (KickError, loop.LoopError, corners.CornerError) as error:
+        print(f"kick: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
