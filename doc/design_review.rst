@@ -15,7 +15,7 @@ severity, the fix and the test or run that covers it. A test that belongs
 to a later part is marked as not built, with the pending row that holds it.
 The figures of the failing cases are the hand calculations of Design
 review of the architecture, section 1, under the same finding number.
-Figures of the covers name their run, R1 to R8, as listed in section 6.
+Figures of the covers name their run, R1 to R11, as listed in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ moves by -3.59%. The slope from 100 pA to 100 nA falls by 8.3 to 10.0%
 A second reading of the plan gave four cases. Each held for the plan as
 written. The receptor is the only block built so far, so the third case
 was run on it and the others stay as rules for the parts that are not
-built, each with its own pending row. Figures name their run (section 6)
+built, each with its own pending row. Figures name their run (section 7)
 or the hand calculation that gives them.
 
 .. list-table::
@@ -202,7 +202,7 @@ The receptor of the first landing was run outside CI on its schematic and
 extracted netlists. The failing case and the findings that it led to are
 listed below. The figures of the failing cases of findings 10 and 11 are
 those of Design review of the architecture, section 3, at tt. The covers
-name their own runs (section 6).
+name their own runs (section 7).
 
 The failing case was the schematic receptor at tt, 1.8 V, IBIAS 20 nA and
 gmin 1e-15, with Iph held and 10 fC put into PHOTO at 20 us. The ring
@@ -234,7 +234,8 @@ are not known here.
        30 x 30 um MIM units on PHOTO (5.45 pF) and a 10 / 9 um nfet
        capacitor on g (0.65 to 0.69 pF), the gain-stage pair and load are
        made smaller, and its tail is lengthened to 4 um (13.5 nA against
-       19.7 nA at 1 nA). These figures are at tt (R8).
+       19.7 nA at 1 nA). These figures are at tt (R8). The range change
+       of finding 18 has since replaced this compensation.
      - ``loop`` and ``kick`` benches in ``signoff run`` at every corner:
        least margin 60.81 degrees at ff_hot and ring at most 0.0051 mV
        (R1). On the landed receptor the same benches read no margin at
@@ -259,7 +260,7 @@ hand calculation of the stability rows, the compensation and the sizing
 that follows, against the specification and the plan. They are listed
 below under the same finding numbers, and the figures of their failing
 cases are those hand calculations. The covers name their own runs
-(section 6).
+(section 7).
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +317,107 @@ cases are those hand calculations. The covers name their own runs
        garbled device). Extraction moved the 10 pA margin by 13.0
        degrees at tt and 7.5 degrees at ff_hot (R6 against R1).
 
-5. Where each cover runs
+5. Findings of review runs on the compensated receptor
+=====================================================
+
+Design review of the architecture, section 5, holds the findings of runs
+on the compensated receptor beyond the decades that its benches covered,
+and section 6 those of a hand calculation and a small loop model of the
+range change that followed. They are listed below under the same finding
+numbers, and the figures of their failing cases are those of that
+review. The covers name their own runs (section 7). Finding 19 stays in
+that review alone, because the loop bench already gives the margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - 18
+     - The loop held only from 10 pA to 10 nA. At tt it read -6.7
+       degrees at 1 pA and 19.0 degrees at 100 nA, a dark recovery broke
+       into a growing oscillation once the emitter current fell to a few
+       pA, and a step of a tenth at 100 nA overshot by 58%. The fixed
+       tail kept the crossing still while the base zero and the emitter
+       pole moved with the light.
+     - blocker
+     - MT copies half the stack current, so the crossing follows the
+       light. The loop and kick benches run with no photocurrent, at
+       10 fA and at every decade from 1 pA to 100 nA, and the dark run
+       goes on to the corner's own floor.
+     - ``loop`` bench in ``signoff run``: least margin 71.5, 76.4, 64.0
+       and 85.7 degrees at tt, ss, ff and ff_hot (R9). ``kick`` bench:
+       ring at most 0.0062 mV, overshoot of a tenth step 0.00% at
+       100 nA and 0.01 to 1.86% at 1 pA (R9).
+   * - 20
+     - The shielded receptor runs on leakage alone, and the margin falls
+       with the ratio of tail to emitter current, so a fixed part of the
+       tail that passes every bench down to 1 pA still oscillates in the
+       dark.
+     - blocker
+     - No fixed tail. CG is sized for the dark, where the leakage of MT
+       and the stack sets the tail at 0.25 to 0.55 pA against a few fA
+       of emitter current.
+     - ``loop`` bench with no photocurrent and at 10 fA: at least 64.0
+       and 65.2 degrees (ff, R9). A fixed tail of 10 pA on an earlier
+       sizing read 7.9 degrees at 10 fA (tt, schematic, R10). The fault
+       ``cg_small`` draws CG 3 / 3 um, and fails receptor_stability with
+       31.0 degrees with no photocurrent at ff while every decade from
+       1 pA to 10 nA holds 80 degrees or more (R11).
+   * - 21
+     - A dark run that ends below 1 pA of emitter current never ends at
+       ff 85 C, where the collector-base leakage holds the emitter near
+       8 pA, and fails the ring row on a correct receptor.
+     - blocker
+     - The dark run ends where the emitter current, read through a
+       zero-volt source in MPE's drain, comes within twice its value with
+       no photocurrent, or at 10 s, and its window follows.
+     - ``kick`` bench: the dark run ended on the floor at 0.10 s at
+       ff_hot and at the 10 s limit at tt, ss and ff, and read at most
+       0.0039 mV (R9). ``tests/test_kick.py`` checks the window against
+       the printed end.
+   * - 22
+     - With the crossing following the light, the ratio of crossing to
+       base zero no longer improves as the light falls. Sized by margins
+       alone the crossing sat 2.5 to 5.8 times above the base zero at
+       1 nA, and a recovery fit returned t0 15 to 32% high.
+     - major
+     - The loop bench reads the base capacitance from PHOTO and prints
+       the crossing over the base zero at 1 nA, and the own row
+       receptor_zero_ratio holds it at 10 or more.
+     - ``signoff run``: 14.32, 17.69, 11.76 and 20.65 at tt, ss, ff and
+       ff_hot (R9). ``tests/test_loop.py`` checks the base zero by hand.
+   * - 23
+     - With no photocurrent the receptor reaches its operating point only
+       tens of seconds after power-up, which no threshold tells from a
+       dead receptor.
+     - major
+     - A start-up bench: at 1 pA the emitter current within 5% of its DC
+       value after six base time constants, and with no photocurrent the
+       emitter held, g off the rail and the emitter current falling at
+       5 ms.
+     - ``startup`` bench in ``signoff run``: 1.84, 2.08, 1.60 and 0.008%
+       at 1 pA, and with no photocurrent at most 0.70 mV off the
+       reference, at least 549 mV of room on g and a fall to at most
+       0.475 over the last 2.5 ms (R9). ``tests/test_startup.py`` runs a
+       receptor held with g on VDD, which fails.
+   * - 24
+     - Once the crossing follows the light, a window 200 to 300 us after
+       the kick holds a small part of a period at 1 pA, and a growing
+       oscillation leaves only microvolts after the fit.
+     - major
+     - Each kick waits ten periods of its condition's own crossing and
+       reads five, with a hundred points a period.
+     - ``tests/test_ring.py``: a sine growing by 3% a period at the 1 pA
+       and 10 fA crossings, 1.05 mV across the window, fails the row. The
+       periods ran from 0.98 us at 100 nA (ff_hot) to 5.5 s with no
+       photocurrent (ss, R9).
+
+6. Where each cover runs
 ========================
 
 Every bench and check named as a cover above runs in one or more of the
@@ -338,21 +439,31 @@ then ``signoff run signoff/frontend.toml``, and ``.ci/run`` calls
        the committed case
      -
    * - ``kick`` bench
-     - row receptor_ring; its post fails on a missing or garbled
-       figure of the buffer case or the recovery, which no row bounds
-     - the rendered deck and its post (``tests/test_ring.py``)
+     - row receptor_ring; it fails on a missing or garbled figure of
+       the buffer case or the recovery, which no row bounds
+     - the command once, and its ring post and run times on made
+       records (``tests/test_kick.py``, ``tests/test_ring.py``); the
+       dark ring on the schematic is a listed miss
+       (``rungm:kick_dark_schematic``)
      -
    * - ``loop`` bench
-     - rows receptor_stability and receptor_pm (stretch)
+     - rows receptor_stability, receptor_pm (stretch) and
+       receptor_zero_ratio
      - the bench, and once broken at the gain-stage input
        (``tests/test_loop.py``)
+     -
+   * - ``startup`` bench
+     - rows receptor_start, receptor_start_dark_e, receptor_start_dark_g
+       and receptor_start_dark_fall
+     - the bench, and on a receptor held with g on VDD
+       (``tests/test_startup.py``)
      -
    * - loop model
      -
      - a crossing and margin by hand, and a run on the schematic
        (``tests/test_loopmodel.py``)
-     - the comparison with the bench at 10 pA and 10 nA, outside CI
-       (R6)
+     - the comparison with the bench at 1 pA, 1 nA and 100 nA, outside
+       CI (rungm log receptor, run L12)
    * - ``rungm stack --check``
      - fault ``stack_no_body_effect``, on a patched copy
      - the check against a stand-in ngspice (``tests/test_stack.py``)
@@ -361,8 +472,12 @@ then ``signoff run signoff/frontend.toml``, and ``.ci/run`` calls
      - fail lvs and the slope row
      -
      -
+   * - fault ``cg_small``
+     - fails receptor_stability
+     -
+     -
 
-6. Runs behind the figures
+7. Runs behind the figures
 ==========================
 
 The runs that made the figures of this table are listed below. A run on
@@ -422,3 +537,21 @@ an older commit was repeated on a clone of that commit.
      - tt, schematic
      - commit b7418e6, and b7418e6 with ``sizing/receptor.toml`` of
        c142d4a
+   * - R9
+     - ``.ci/run`` on a clone of the commit, with an empty HOME, which
+       runs ``signoff run signoff/frontend.toml`` (``values.csv`` and the
+       command logs of the loop, kick and startup benches)
+     - tt, ss, ff, ff_hot, extracted
+     - commit 578e5f4, the receptor whose tail follows the light
+   * - R10
+     - a loop deck with the probe and sweep of the loop bench, on a
+       schematic written for the study with a 10 pA current source from
+       tail to VSS inside the receptor, at 1, 10 and 100 fA and 1 pA
+     - tt, schematic
+     - the topology of commit 4484a09 with MT 10 / 1, CB one MIM of
+       20 x 20 um and CG 3 / 3, an earlier sizing
+   * - R11
+     - ``signoff run signoff/frontend.toml --only faults -v`` (the loop
+       bench's command logs of the fault ``cg_small``)
+     - tt, ss, ff, ff_hot, extracted
+     - commit 578e5f4 with the fault entry and its patch

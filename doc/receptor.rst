@@ -15,7 +15,9 @@ whose emitter current is supplied by the pfet MPE. A differential gain
 stage compares the emitter with a diode reference and drives the gate of
 MPE, so the emitter is held still while the photocurrent changes. MPA
 copies the emitter current into a stack of two diode-connected nfets, and
-OUT is the voltage at the top of the stack.
+OUT is the voltage at the top of the stack. The tail of the gain stage,
+MT, copies half the current of the lower stack nfet, so the speed of the
+loop follows the light from the dark to 100 nA.
 
 The ports are listed below.
 
@@ -41,7 +43,8 @@ The ports are listed below.
 
 The devices and their sizes are given in ``sizing/receptor.toml`` and are
 listed below. Widths and lengths are in um. Currents and capacitances are
-those of the schematic at tt (L7), the currents at 1 nA of photocurrent.
+those of the schematic at tt, the currents at 1 nA of photocurrent (L7
+for the reference, L14 for the tail, L12 for the capacitances).
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +76,8 @@ those of the schematic at tt (L7), the currents at 1 nA of photocurrent.
      - gain-stage mirror load
    * - MT
      - nfet_01v8
-     - 2 / 4
-     - gain-stage tail, 13.5 nA
+     - 5 / 1
+     - gain-stage tail, gate on the stack midpoint, 6.5 nA
    * - MPR, MNR
      - pfet_01v8, nfet_01v8
      - 2 / 2, 2 / 4
@@ -83,15 +86,14 @@ those of the schematic at tt (L7), the currents at 1 nA of photocurrent.
      - nfet_01v8
      - 2 / 2
      - bias diode
-   * - CB0 to CB2
+   * - CB0, CB1
      - cap_mim_m3_1
      - 30 / 30 each
-     - base capacitance, PHOTO to VSS, 5.45 pF
+     - base capacitance, PHOTO to VSS, 3.64 pF with the pnp's junction
    * - CG0
      - nfet_01v8
-     - 10 / 9
-     - mirror-gate capacitance, g to VSS, 0.65 pF at 10 nA to 0.69 pF
-       at 10 pA
+     - 5.5 / 5.5
+     - mirror-gate capacitance, g to VSS, 0.25 pF on g in all
 
 2. The emitter loop
 ===================
@@ -111,97 +113,60 @@ with the emitter node's own capacitance C_e. Looking into the emitter,
 the base capacitance therefore gives an integrator up to the base zero
 Iph / (2 pi UT C_b), above which the emitter is resistive up to the
 emitter pole Ie / (2 pi UT C_e). Above the base zero gm_MPE r_e is close
-to 1/n, so the crossing lies near gm_D / (2 pi n C_g), and it hardly
-moves with photocurrent.
+to 1/n, so the crossing lies near gm_D / (2 pi n C_g).
 
-Both corners of the emitter move with the photocurrent, over three
-decades, while the crossing stays put. At 10 nA the crossing must lie
-above the base zero, which needs a large C_b. At 10 pA it must lie below
-the emitter pole, which needs a crossing low enough for a few fF of C_e,
-so C_g is raised and the tail current lowered. Together these need
-C_b / C_e of several hundred, because the photocurrent range is 1000 to 1.
+With a fixed tail the crossing stays put while both corners of the
+emitter move with the light, and the compensated receptor of b7418e6 held
+only from 10 pA to 10 nA (design review, finding 18). MT now takes its
+gate from the stack midpoint, so the tail is half the stack current,
+which MPA copies from the emitter. gm_D then scales with Ie as the base
+zero and the emitter pole do, and the crossing moves with them, a decade
+for each decade of light. Two ratios set the loop at every light level:
 
-The landed receptor had neither capacitor. At tt its base zero at 10 nA
-lay at 10.7 MHz, far above the crossing at 1.8 MHz, so two integrators met
-at the crossing. At 10 pA its emitter pole, 1 / (2 pi r_e C_e) from the
-model's elements, lay at 58 kHz, below the crossing at 389 kHz (loop
-model and schematic bench, L5). On the extracted receptor the loop bench
-reads no margin at 10 pA at tt, ss and ff, where the phase at the
-crossing leads by +139.2 to +139.9 degrees (+139.6 at tt), so the loop
-gain is not minimum-phase. At ff_hot it reads -32.38 degrees (L4).
+- the crossing over the base zero, about m (beta + 1) C_b / (2 n^2 C_g)
+  with m the tail's share of the stack current, which must be 10 or more
+  at 1 nA so that the emitter stays still during a recovery;
+- the crossing over the emitter pole, about m C_e / (2 n^2 C_g), which
+  sets the margin.
 
-2.2 Analysis at 10 pA and 10 nA
--------------------------------
+No fixed tail is added, because the dark sets the second ratio. There the
+emitter current is the leakage into the emitter, 2.5 fA at tt on the
+extracted receptor (half the floor that the kick bench prints, L11),
+while MT still carries 0.25 to 0.55 pA at tt, ss and ff (L15). MN1
+carries 0.14 to 0.16 pA, nearly all of it drain leakage into the stack,
+and the stack midpoint sits 4 to 9 mV above VSS, where MN1 conducts only
+part of its saturated current while MT, with its drain at 0.7 V, conducts
+the whole. A fixed tail of 10 pA on top of the copy left 7.9 degrees at
+10 fA at tt (schematic of an earlier sizing, L16), as finding 20 expects.
+
+2.2 Analysis at 1 nA
+--------------------
 
 The model is ``rungm/loopmodel.py``, which reads gm, gds, the junction
 capacitances of Q1 and the gate and junction capacitances of the fets from
-an ngspice operating point of the schematic. The table below gives its
-elements at tt, from ``python3 -m rungm.loopmodel --corner tt 1e-11 1e-8``
-(L2). The emitter pole is 1 / (2 pi r_e C_e) and the mirror pole
-gm_ML1 / (2 pi C_d1), both calculated from the elements above them.
+an ngspice operating point of the schematic. At 1 nA and tt
+(``python3 -m rungm.loopmodel --corner tt 1e-9``, L12) it gives
+gm_MPE = 237 nS, r_e = 1.97 Mohm, gm_D = 85.6 nS and C_g = 0.251 pF, with
+C_b = 3.64 pF. Above the base zero the crossing lies near
+
+   gm_MPE r_e gm_D / (2 pi C_g) = 0.468 x 85.6 nS / (2 pi x 0.251 pF) = 25.4 kHz
+
+against 25.43 kHz from the model, 24.47 kHz from the loop bench on the
+schematic and 23.14 kHz on the extracted receptor (L12, L11). The base
+zero lies at 1 nA / (2 pi x 25.87 mV x 3.64 pF) = 1.69 kHz, so the
+crossing is 15.0 times above it by hand, and the bench reads 14.48 on the
+schematic and 14.32 on the extracted receptor.
+
+The model is compared with the loop bench below, at the three currents
+and two corners that the range change names. The model comes from
+``python3 -m rungm.loopmodel --corner C`` and the schematic bench from
+``python3 -m rungm.loop --schematic build/cells/receptor.spice --corner C
+--dir DIR``, with C the corner (L12). The extracted column comes from
+``signoff run signoff/frontend.toml`` (L11).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
-
-   * - element
-     - 10 pA
-     - 10 nA
-   * - beta
-     - 6.04
-     - 13.8
-   * - r_e
-     - 393 Mohm
-     - 182 kohm
-   * - C_b (MIM and collector-base junction)
-     - 5.46 pF
-     - 5.46 pF
-   * - C_e
-     - 2.7 fF
-     - 6.0 fF
-   * - gm_MPE
-     - 1.91 nS
-     - 2.42 uS
-   * - gm_D
-     - 174 nS
-     - 173 nS
-   * - gm_ML1
-     - 121 nS
-     - 120 nS
-   * - C_d1
-     - 5.7 fF
-     - 5.7 fF
-   * - C_g
-     - 0.70 pF
-     - 0.69 pF
-   * - base zero
-     - 11.3 Hz
-     - 11.3 kHz
-   * - emitter pole
-     - 149 kHz
-     - 146 MHz
-   * - mirror pole
-     - 3.36 MHz
-     - 3.35 MHz
-
-At 10 nA gm_MPE r_e is 0.44, so the crossing falls near
-0.44 x 173 nS / (2 pi x 0.69 pF) = 17.6 kHz. The base zero at 11.3 kHz
-gives atan(17.6 / 11.3) = 57 degrees of lead over two integrators, and the
-mirror pole at 3.4 MHz costs little. At 10 pA gm_MPE r_e is 0.75 and the
-crossing falls near 29 kHz, where the base zero has turned the emitter
-resistive and the emitter pole at 149 kHz costs atan(29 / 149) = 11
-degrees.
-
-The model is compared with the loop bench below. The model comes from
-``python3 -m rungm.loopmodel --corner C 1e-11 1e-8`` (L2) and the
-schematic bench from ``python3 -m rungm.loop --schematic
-build/cells/receptor.spice --corner C --dir build/loop/C`` (L3), with C
-the corner. The extracted column comes from
-``signoff run signoff/frontend.toml`` (L1).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 12 18 18 18 18
+   :widths: 14 10 22 22 22 10
 
    * - corner
      - Iph
@@ -210,57 +175,116 @@ the corner. The extracted column comes from
      - extracted bench
      - model error
    * - tt
-     - 10 pA
-     - 28.9 kHz, 78.8 deg
-     - 28.3 kHz, 74.6 deg
-     - 61.6 deg
-     - +4.2 deg
+     - 1 pA
+     - 15.74 Hz, 84.8 deg
+     - 15.27 Hz, 84.9 deg
+     - 14.32 Hz, 83.0 deg
+     - -0.1 deg
    * - tt
-     - 10 nA
-     - 20.0 kHz, 62.8 deg
-     - 19.8 kHz, 63.0 deg
-     - 63.3 deg
-     - -0.2 deg
+     - 1 nA
+     - 25.43 kHz, 87.2 deg
+     - 24.47 kHz, 85.9 deg
+     - 23.14 kHz, 84.3 deg
+     - +1.3 deg
+   * - tt
+     - 100 nA
+     - 1.171 MHz, 84.8 deg
+     - 1.123 MHz, 85.9 deg
+     - 0.928 MHz, 90.9 deg
+     - -1.1 deg
    * - ff_hot
-     - 10 pA
-     - 24.6 kHz, 84.8 deg
-     - 24.1 kHz, 82.1 deg
-     - 74.6 deg
-     - +2.7 deg
+     - 1 pA
+     - 128.2 Hz, 89.6 deg
+     - 125.3 Hz, 88.6 deg
+     - 121.6 Hz, 87.5 deg
+     - +1.0 deg
    * - ff_hot
-     - 10 nA
-     - 17.0 kHz, 60.5 deg
-     - 16.9 kHz, 60.3 deg
-     - 60.8 deg
-     - +0.2 deg
+     - 1 nA
+     - 34.65 kHz, 88.4 deg
+     - 33.29 kHz, 87.1 deg
+     - 31.44 kHz, 85.7 deg
+     - +1.3 deg
+   * - ff_hot
+     - 100 nA
+     - 1.323 MHz, 87.3 deg
+     - 1.259 MHz, 88.9 deg
+     - 1.024 MHz, 95.6 deg
+     - -1.6 deg
 
-The model follows the bench within 3% in crossing frequency at both
-ends. In margin it is within 0.2 degrees at 10 nA and 2.7 to 4.2 degrees
-optimistic at 10 pA. On the schematic of the landed receptor the model
-misses the 10 pA margin by 43 degrees at tt (-3.3 against -46.5 degrees)
-and by 41 degrees at ff_hot (+1.0 against -40.0 degrees, L5), because
-there the crossing lies above the emitter pole and the gate-drain
-feedthrough of MPE and the coupling around the emitter, which the model
-holds only in part, set the phase.
+The model follows the schematic bench within 5% in crossing and 1.6
+degrees in margin. At 100 nA the extracted receptor reads more than 90
+degrees, a phase above -90 degrees at the crossing, which the extracted
+coupling around the emitter gives and the model does not hold.
 
-Extraction costs 13.0 degrees at 10 pA at tt and 7.5 degrees at ff_hot,
-and it raises the margin at 10 nA by 0.3 and 0.5 degrees (L1 against
-L3). The wiring on the emitter (3.2 fF, of which 0.46 fF couples to the
-mirror node d1 and acts as a Miller capacitance across MD1, L1) more than
-doubles C_e and halves the emitter pole. The compensation was therefore
-sized on the extracted netlist. With two MIM units on PHOTO (3.64 pF at
-tt) and CG of 10 / 5.5 um (0.42 pF at 10 pA, tt) the schematic holds
-61.3 to 65.9 degrees at every corner, but the extracted receptor holds
-only 49.7 to 49.8 degrees at 10 pA at tt, ss and ff (L8). The present CB
-and CG hold at least 60.8 degrees at every corner (L1).
+2.3 Sizing of CG and CB
+-----------------------
 
-2.3 Cost of the compensation
-----------------------------
+CG is set by the dark and CB then by the ratio at 1 nA. The runs below
+edited the W and L of MT, CG and CB in the extracted netlist of an
+earlier layout (one MIM of 20 x 20 um and CG of 3 / 3), so their wiring
+is that of the earlier layout (L13). The least margin over every
+condition fell with no photocurrent or at 10 fA in each case.
 
-The costs are listed below. The landed figures come from
-``signoff run signoff/frontend.toml`` with the landed sizing and the
-present benches and layout template (L6), and the compensated ones from
-the same command on the present design (L1). Both are on the extracted
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 20 18 18 18
+
+   * - MT
+     - CG
+     - CB
+     - least margin, tt / ff
+     - ratio at 1 nA, tt / ff
+     - binding case
+   * - 10 / 1
+     - 3 / 3
+     - one 20 x 20
+     - 21.8 / 5.6 deg
+     - 15.8 / 12.8
+     - ff, dark
+   * - 10 / 1
+     - 6 / 6
+     - one 28 x 28
+     - 57.3 / 42.7 deg
+     - 10.8 / 8.7
+     - ff, dark and ratio
+   * - 5 / 1
+     - 6 / 6
+     - two 27 x 27
+     - 71.7 / 65.6 deg
+     - 9.7 / 8.0
+     - ratio
+   * - 5 / 1
+     - 5 / 5
+     - two 30 x 30
+     - 65.9 / 56.8 deg
+     - 16.2 / 13.3
+     - ff, dark
+   * - 5 / 1
+     - 5.5 / 5.5
+     - two 30 x 30
+     - 69.1 / 61.7 deg
+     - 13.9 / 11.3
+     - ff, dark
+   * - 10 / 2
+     - 5 / 5
+     - two 30 x 30
+     - 49.4 / 31.4 deg
+     - 29.6 / 23.6
+     - ff, dark
+
+Halving MT halves both the copy and its leakage, which is as good as
+doubling CG for the dark and costs no area. MT of 10 / 2 has the same
+W / L as 5 / 1 but carries more current at a few mV of gate, and fails in
+the dark. The last design but one is the present one. Its own layout
+gives 64.0 degrees at ff with no photocurrent and a ratio of 11.76 at ff
+(L11).
+
+2.4 Cost of the range
+---------------------
+
+The costs are listed below. The figures before come from
+``signoff run signoff/frontend.toml`` on b7418e6 (L1), and after from the
+same command on the present design (L11). Both are on the extracted
 receptor.
 
 .. list-table::
@@ -268,23 +292,22 @@ receptor.
    :widths: 40 30 30
 
    * - figure
-     - landed
-     - compensated
+     - b7418e6
+     - present
    * - cell area
-     - 412.5 um2
      - 4878.7 um2
-   * - supply at 1 nA, tt / ff_hot
-     - 88.7 / 100.2 nA
-     - 75.1 / 83.9 nA
-   * - fall of OUT by 100 mV after 1 nA to dark, tt
-     - 1.2 us
-     - 362 us
+     - 3134.8 um2
+   * - supply at 1 nA, tt / ss / ff / ff_hot
+     - 75.1 / 79.2 / 72.1 / 83.9 nA
+     - 68.2 / 73.0 / 64.6 / 80.7 nA
+   * - fall of OUT by 100 mV after 1 nA to dark, tt / ss / ff / ff_hot
+     - 362 us at tt
+     - 245 / 270 / 221 / 194 us
 
-The supply fell because MT and MNR were lengthened from 2 to 4 um, which
-lowered the gain-stage tail from 19.7 to 13.5 nA and the emitter reference
-from 21.6 to 14.4 nA (tt, 1 nA, L7). The recovery is slower because of the
-added base capacitance, as Eq. 9b of the sensitive electronic
-photoreceptor paper (Section 4) gives.
+The supply fell because the tail is now half the stack current, 6.5 nA
+at 1 nA and tt against 13.5 nA before (L14, L7). The recovery is faster
+because the base capacitance fell from 5.46 to 3.64 pF, as Eq. 9b of the
+sensitive electronic photoreceptor paper (Section 4) gives.
 
 3. Benches
 ==========
@@ -311,107 +334,265 @@ The benches and where each runs are listed below.
        the receptor supply budget of 0.1 uA at 1 nA); pytest runs it at
        tt on the schematic through the generator of its committed case
    * - kick
-     - 10 fC into PHOTO and 1 fC onto OUT at each decade, and a step from
-       10 nA to dark; the peak-to-peak of OUT from 200 to 300 us after
-       fitting the expected settling (an exponential, or a - b ln(t + c)
-       in the dark). Also the recovery from 1 nA and the buffer case
-       (1 fC on OUT, what is left 1.5 us later)
-     - ``signoff run`` at every corner on the extracted receptor (row
-       receptor_ring). Its post also fails when the buffer case or the
-       recovery is missing from the run log, garbled or printed twice,
-       although no row bounds them. pytest renders and runs it once at tt
-       on the schematic
+     - 10 fC into PHOTO and 1 fC onto OUT at each light condition, and a
+       step from 10 nA to no photocurrent; the peak-to-peak of OUT over
+       a window that opens ten periods of that condition's own crossing
+       after the kick and lasts five, after fitting the expected settling
+       (an exponential, or a - b ln(t + c) in the dark). The crossings
+       come from a loop run on the same netlist, and with no crossing the
+       dark takes the slowest of the others. The dark run ends where the
+       emitter current, read through a zero-volt source in MPE's drain,
+       comes within twice its value with no photocurrent, or at 10 s.
+       Steps of a tenth of the photocurrent at 1 pA and 100 nA give the
+       overshoot. Also the recovery from 1 nA and the buffer case (1 fC
+       on OUT, what is left 1.5 us later)
+     - ``signoff run`` at every corner on the extracted receptor, as a
+       command bench (row receptor_ring). It fails when the buffer case
+       or the recovery is missing, garbled or printed twice, although no
+       row bounds them. pytest runs it once at tt on the schematic
    * - loop
      - Middlebrook's double injection at the mirror gate: the gates of
        MPE and MPA are moved onto a probe net, with a series voltage
        source and a shunt current source between it and g. Loop gain,
-       crossing and margin at each decade
+       crossing and margin with no photocurrent, at 10 fA and at every
+       decade from 1 pA to 100 nA. The base capacitance is read from the
+       admittance of PHOTO at 1 MHz and 1 nA, and gives the base zero and
+       the crossing over it at 1 nA
      - ``signoff run`` at every corner on the extracted receptor, as a
        command bench that edits the extracted netlist (rows
-       receptor_stability and receptor_pm); pytest runs it at tt on the
-       schematic, and once more broken at the gain-stage input, where the
-       margins agree within 3 degrees
+       receptor_stability, receptor_pm and the own row
+       receptor_zero_ratio); pytest runs it at tt on the schematic, and
+       once more broken at the gain-stage input, where the margins agree
+       within 3 degrees
+   * - startup
+     - VDD and IBIAS rise from 0 over 10 us, every node starting at 0 V.
+       At 1 pA the emitter current after six base time constants,
+       6 C_b UT / Iph with C_b read from PHOTO, against its DC value.
+       With no photocurrent, at 5 ms, the emitter against its reference,
+       the room of g below VDD and the emitter current over its value at
+       2.5 ms
+     - ``signoff run`` at every corner on the extracted receptor, as a
+       command bench (own rows receptor_start, receptor_start_dark_e,
+       receptor_start_dark_g and receptor_start_dark_fall); pytest runs
+       it at tt on the schematic, and on a receptor held with g on VDD,
+       which fails
 
-A loop gain that is positive feedback at its lowest frequency, never
-crosses unity, moves more than 45 degrees between adjacent points of the
-sweep, or has a phase above 0 degrees at the crossing is an error, and the
-bench prints no margin. A phase lead past 0 degrees at the crossing comes
-from a local loop that the probe leaves closed, where a Bode margin says
-nothing about stability.
+With no photocurrent the loop gain may stay below unity at every
+frequency. The loop bench prints that as its peak in dB, and it is no
+error there. At every other condition, and with no photocurrent
+otherwise, a loop gain that is positive feedback at its lowest frequency,
+never crosses unity, moves more than 45 degrees between adjacent points
+of the sweep below the crossing, or has a phase above 0 degrees at the
+crossing is an error, and the bench prints no margin. A phase lead past
+0 degrees at the crossing comes from a local loop that the probe leaves
+closed, where a Bode margin says nothing about stability. The kick and
+startup benches integrate with Gear's method, because the trapezoidal
+rule leaves the femtoampere emitter current alternating from point to
+point.
 
 4. Sign-off figures
 ===================
 
 The figures below come from ``signoff run signoff/frontend.toml`` on the
 extracted receptor (``build/signoff/frontend/spec/values.csv`` and the
-run logs of L1).
+command logs of L11). The least margin is that over every light
+condition, and the ring the largest over every kick.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 12 12 12 12 12 14
+   :widths: 12 12 12 12 12 12 14 14
 
    * - corner
      - slope (mV/decade)
      - conformity (mV)
      - margin, least (deg)
-     - margin at 10 pA (deg)
-     - margin at 10 nA (deg)
      - ring (mV)
      - supply at 1 nA (nA)
+     - crossing over base zero at 1 nA
+     - start at 1 pA, error (%)
    * - tt
      - 207.3
      - 9.56
-     - 61.6
-     - 61.6
-     - 63.3
-     - 0.0040
-     - 75.1
+     - 71.5
+     - 0.0044
+     - 68.2
+     - 14.32
+     - 1.84
    * - ss
      - 211.5
      - 10.79
-     - 61.7
-     - 61.7
-     - 65.2
-     - 0.0041
-     - 79.2
+     - 76.4
+     - 0.0062
+     - 73.0
+     - 17.69
+     - 2.08
    * - ff
      - 203.7
      - 8.30
-     - 61.1
-     - 61.7
-     - 61.1
-     - 0.0039
-     - 72.1
+     - 64.0
+     - 0.0021
+     - 64.6
+     - 11.76
+     - 1.60
    * - ff_hot
      - 238.9
      - 4.37
-     - 60.8
-     - 74.6
-     - 60.8
-     - 0.0051
-     - 83.9
+     - 85.7
+     - 0.0039
+     - 80.7
+     - 20.65
+     - 0.008
+
+The loop bench gives the margin and crossing at each light condition
+below, in degrees and Hz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Iph
+     - tt
+     - ss
+     - ff
+     - ff_hot
+   * - none
+     - 78.7, 0.371
+     - 89.4, 0.182
+     - 64.0, 0.696
+     - 87.8, 101.9
+   * - 10 fA
+     - 71.5, 2.80
+     - 76.4, 1.90
+     - 65.2, 4.12
+     - 87.8, 102.1
+   * - 1 pA
+     - 83.0, 14.3
+     - 83.0, 13.0
+     - 83.0, 16.1
+     - 87.5, 121.6
+   * - 10 pA
+     - 84.4, 222
+     - 84.7, 217
+     - 84.1, 228
+     - 85.8, 403
+   * - 100 pA
+     - 84.9, 2.49 k
+     - 85.3, 2.60 k
+     - 84.4, 2.41 k
+     - 85.9, 3.81 k
+   * - 1 nA
+     - 84.3, 23.1 k
+     - 84.9, 25.6 k
+     - 83.6, 21.4 k
+     - 85.7, 31.4 k
+   * - 10 nA
+     - 84.7, 204 k
+     - 85.7, 227 k
+     - 83.6, 187 k
+     - 86.6, 244 k
+   * - 100 nA
+     - 90.9, 928 k
+     - 93.7, 990 k
+     - 88.3, 885 k
+     - 95.6, 1.02 M
+
+With no photocurrent at ff_hot the collector-base leakage of about 1 pA
+sets the light, so the loop crosses near its 1 pA value. At 27 C the
+leakage into the emitter is a few fA, and the crossing falls below 1 Hz.
+
+The kick bench's other figures are listed below. The dark run ends on
+its floor only at ff_hot, and at the 10 s limit at the other corners,
+where the emitter current is then 3.6 to 6.8 fA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+   * - ring of the dark run (mV)
+     - 0.0013
+     - 0.0036
+     - 0.0005
+     - 0.0039
+   * - end of the dark run (s)
+     - 10.0
+     - 10.0
+     - 10.0
+     - 0.105
+   * - overshoot of a tenth step at 1 pA (%)
+     - 0.015
+     - 0.015
+     - 0.012
+     - 1.86
+   * - overshoot of a tenth step at 100 nA (%)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fall of OUT by 100 mV after 1 nA to dark (us)
+     - 245
+     - 269
+     - 221
+     - 193
+
+The startup bench gives the figures below. With no photocurrent they are
+read 5 ms after power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+   * - error at 1 pA after six base time constants (%)
+     - 1.84
+     - 2.08
+     - 1.60
+     - 0.008
+   * - six base time constants (ms)
+     - 591
+     - 660
+     - 526
+     - 627
+   * - emitter off its reference, dark (mV)
+     - 0.54
+     - 0.41
+     - 0.70
+     - 0.30
+   * - room of g below VDD, dark (mV)
+     - 664
+     - 685
+     - 645
+     - 549
+   * - emitter current at 5 ms over 2.5 ms, dark
+     - 0.454
+     - 0.447
+     - 0.460
+     - 0.475
 
 Magic extracts the metal-4 plate over metal 3 of each MIM as wiring
-capacitance besides the MIM device. The wiring capacitance from PHOTO to
-VSS is 246.6 fF with three units (L1), 164.9 fF with two (L8) and 0.8 fF
-with none (L6), so each 30 x 30 um unit adds about 82 fF, 4.5% of its
-1.82 pF. Over the MIM the top plate lies between metal 4 and metal 3 and
-is on the net of metal 4, so it shields the two from each other, and
-silicon is expected to hold little of this capacitance. No field solver
-was run on it. With 245.7 fF taken off PHOTO to VSS in the extracted
-netlist (L9), the margin at 10 nA falls from 63.27 to 62.40 degrees at
-tt and from 60.81 to 59.80 degrees at ff_hot, and the margin at 10 pA
-does not move. The stretch row receptor_pm (60 degrees) is therefore met
-at ff_hot only with this capacitance, and the pending row
-rungm:receptor_pm_mim_plate holds the case.
+capacitance besides the MIM device, 164.9 fF from PHOTO to VSS for the
+two units (L11), which the MIM's top plate is expected to shield in
+silicon. No field solver was run on it. With it lowered to 0.9 fF in the
+extracted netlist the crossing over the base zero at 1 nA reads 13.71 at
+tt and 11.19 at ff, against 14.32 and 11.76, and the least margin does
+not move (L17).
 
 5. Runs behind the figures
 ==========================
 
 The runs that made the figures of this document are listed below. A run
 on an older commit was made on a clone of that commit, after
-``python3 -m rungm.cli netlist`` and ``python3 -m rungm.cli layout``. The
-present receptor is that of commit d05e044, unchanged up to b7418e6.
+``python3 -m rungm.cli netlist`` and ``python3 -m rungm.cli layout``. L1
+to L10 ran on the compensated receptor of commit d05e044, unchanged up to
+b7418e6, and L11 to L17 on the present one, whose tail follows the light.
 
 .. list-table::
    :header-rows: 1
@@ -476,3 +657,52 @@ present receptor is that of commit d05e044, unchanged up to b7418e6.
        once with 1e-12 S, reading the base current of Q1
      - tt, schematic
      - commit b7418e6
+   * - L11
+     - ``.ci/run`` on a clone of the commit, with an empty HOME, which
+       runs ``signoff run signoff/frontend.toml`` (``values.csv``, the
+       command logs of the loop, kick and startup benches, and the
+       extracted netlist in the loop bench's run folders)
+     - tt, ss, ff, ff_hot, extracted
+     - commit 578e5f4
+   * - L12
+     - ``python3 -m rungm.loopmodel --corner C 1e-12 1e-9 1e-7`` and
+       ``python3 -m rungm.loop --schematic build/cells/receptor.spice
+       --corner C --dir DIR``, with C the corner
+     - tt and ff_hot, schematic
+     - commit 578e5f4, with the model's base zero at the corner's
+       temperature
+   * - L13
+     - ``python3 -m rungm.loop`` with the header of ``rungm.corners``
+       and the extracted netlist of an earlier layout, whose W and L of
+       MT, CG and the MIMs, and the number of MIMs, were edited for each
+       case
+     - tt, ss, ff, ff_hot, extracted
+     - commit 4484a09's templates with MT 10 / 1, CG 3 / 3 and one MIM
+       of 20 x 20 um, laid out and extracted by ``signoff run``
+   * - L14
+     - operating points of the receptor netlist with the model header of
+       ``rungm.corners``, gmin 1e-15 S and IBIAS of the sizing file,
+       reading the drain currents of MPE, MPA, MT and MNR and the supply
+       current at 1 nA
+     - tt and ff_hot, schematic
+     - commit 578e5f4
+   * - L15
+     - the operating point of L14 with no photocurrent, on the extracted
+       netlist of L11, reading the drain currents of MT, MN1, MPE and MPA
+       and the nets e, g, mid and tail
+     - tt, ss, ff, extracted
+     - commit 578e5f4
+   * - L16
+     - a loop deck with the probe and sweep of the loop bench, on a
+       schematic written for the study with a 10 pA current source from
+       tail to VSS inside the receptor, at 1, 10 and 100 fA and 1 pA
+     - tt, schematic
+     - the topology of commit 4484a09 with MT 10 / 1, CB one MIM of
+       20 x 20 um and CG 3 / 3
+   * - L17
+     - ``python3 -m rungm.loop`` with ``SIGNOFF_HEADER`` and
+       ``SIGNOFF_NETLIST`` set to the header and cells of the loop runs of
+       L11 and ``SIGNOFF_DIR`` to a new folder, with the PHOTO to VSS
+       wiring capacitor lowered from 164.9 to 0.9 fF
+     - tt and ff, extracted
+     - commit 578e5f4

@@ -115,7 +115,8 @@ def predict(cell_text, sizing, corner, current, folder, ibias_na):
     point = operating_point(cell_text, sizing, corner, current, folder, ibias_na)
     element = elements(point, sizing)
     figure = loop.margin(FREQUENCY, loop_gain(FREQUENCY, element))
-    base_zero_hz = current / (0.02585 * element["c_base"]) / (2 * math.pi)
+    thermal = loop.BOLTZMANN_OVER_Q * (corners.temperature(corner) + 273.15)
+    base_zero_hz = current / (thermal * element["c_base"]) / (2 * math.pi)
     return element, figure, base_zero_hz
 
 
