@@ -355,9 +355,10 @@ The benches and where each runs are listed below.
        MPE and MPA are moved onto a probe net, with a series voltage
        source and a shunt current source between it and g. Loop gain,
        crossing and margin with no photocurrent, at 10 fA and at every
-       decade from 1 pA to 100 nA. The base capacitance is read from the
-       admittance of PHOTO at 1 MHz and 1 nA, and gives the base zero and
-       the crossing over it at 1 nA
+       decade from 1 pA to 100 nA. MT hangs on the stack midpoint, behind
+       MPA's gate, so the probe breaks the tail's path as well. The base
+       capacitance is read from the admittance of PHOTO at 1 MHz and
+       1 nA, and gives the base zero and the crossing over it at 1 nA
      - ``signoff run`` at every corner on the extracted receptor, as a
        command bench that edits the extracted netlist (rows
        receptor_stability, receptor_pm and the own row

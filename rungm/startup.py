@@ -14,7 +14,6 @@ from rungm import corners, loop, spice
 # timed power-up
 PHOTOCURRENT       = 1e-12
 DEADLINE_CONSTANTS = 6
-BOLTZMANN_OVER_Q   = 8.617333e-5
 
 # The dark record is read at DARK_TIME and at half of it.  By then the
 # power-up has settled at every corner, and even at ff_hot, where
@@ -86,7 +85,7 @@ def value_at(record, name, time, path):
 # Figures
 # ------------------------------------------------------------------
 def thermal_voltage(temperature):
-    return BOLTZMANN_OVER_Q * (temperature + 273.15)
+    return loop.BOLTZMANN_OVER_Q * (temperature + 273.15)
 
 
 def deadline(capacitance, temperature, photocurrent=PHOTOCURRENT):
