@@ -162,23 +162,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rungm.kick")
     parser.add_argument("--deck", default="build/benches/kick.sp", help="rendered kick deck")
     parser.add_argument("--loop-deck", default="build/benches/loop.sp", help="rendered loop deck")
-    parser.add_argument("--schematic", help="receptor netlist for a run outside signoff")
-    parser.add_argument("--corner", help="corner of a run outside signoff")
-    parser.add_argument("--dir", help="run folder of a run outside signoff")
+    loop.add_run_options(parser)
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.schematic:
-            if not arguments.corner or not arguments.dir:
-                raise KickError("--schematic needs --corner and --dir")
-            folder = Path(arguments.dir)
-            folder.mkdir(parents=True, exist_ok=True)
-            header_path = folder / "header.spice"
-            header_path.write_text(corners.header(arguments.corner))
-            netlist_path = arguments.schematic
-            temperature = corners.temperature(arguments.corner)
-        else:
-            netlist_path, header_path, folder, temperature = loop.signoff_environment()
+        netlist_path, header_path, folder, temperature = loop.run_environment(arguments)
         result = run(arguments.deck, arguments.loop_deck, header_path, netlist_path, folder, temperature)
     except (KickError, loop.LoopError, corners.CornerError) as error:
         print(f"kick: {error}", file=sys.stderr)

@@ -184,8 +184,8 @@ def sense_netlist(text):
 # ------------------------------------------------------------------
 # Loop gain from the two injections
 # ------------------------------------------------------------------
-def read_injection(path):
-    """Frequency and complex v(x), v(y), i(vprobe) of one AC run."""
+def read_ac(path, columns):
+    """Numeric rows of a wrdata file of an AC run, each of the given number of columns."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -196,8 +196,8 @@ def read_injection(path):
         fields = line.split()
         if not fields or not re.match(r"^[-+.\d]", fields[0]):
             continue
-        if len(fields) != 7:
-            raise LoopError(f"{path}:{number}: expected 7 columns, got '{line.strip()}'")
+        if len(fields) != columns:
+            raise LoopError(f"{path}:{number}: expected {columns} columns, got '{line.strip()}'")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -205,6 +205,12 @@ def read_injection(path):
         if not all(math.isfinite(value) for value in values):
             raise LoopError(f"{path}:{number}: value is not finite")
         rows.append(values)
+    return rows
+
+
+def read_injection(path):
+    """Frequency and complex v(x), v(y), i(vprobe) of one AC run."""
+    rows = read_ac(path, 7)
     if len(rows) < 2:
         raise LoopError(f"{path}: fewer than two frequency points")
     data = np.array(rows)
@@ -364,25 +370,7 @@ def base_capacitance(path):
 
 
 def read_admittance(path):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise LoopError(f"{path}: AC data not found") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or not re.match(r"^[-+.\d]", fields[0]):
-            continue
-        if len(fields) != 3:
-            raise LoopError(f"{path}:{number}: expected 3 columns, got '{line.strip()}'")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path}:{number}: value is not finite")
-        rows.append(values)
+    rows = read_ac(path, 3)
     if len(rows) != 1:
         raise LoopError(f"{path}: {len(rows)} frequency points, expected one")
     frequency, real, imaginary = rows[0]
@@ -445,26 +433,33 @@ def signoff_environment():
             temperature)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rungm.loop")
-    parser.add_argument("--deck", default="build/benches/loop.sp", help="rendered loop deck")
+def add_run_options(parser):
     parser.add_argument("--schematic", help="receptor netlist for a run outside signoff")
     parser.add_argument("--corner", help="corner of a run outside signoff")
     parser.add_argument("--dir", help="run folder of a run outside signoff")
+
+
+def run_environment(arguments):
+    """Netlist, header, run folder and temperature of a command bench, on a schematic or under signoff."""
+    if not arguments.schematic:
+        return signoff_environment()
+    if not arguments.corner or not arguments.dir:
+        raise LoopError("--schematic needs --corner and --dir")
+    folder = Path(arguments.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path = folder / "header.spice"
+    header_path.write_text(corners.header(arguments.corner))
+    return arguments.schematic, header_path, folder, corners.temperature(arguments.corner)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rungm.loop")
+    parser.add_argument("--deck", default="build/benches/loop.sp", help="rendered loop deck")
+    add_run_options(parser)
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.schematic:
-            if not arguments.corner or not arguments.dir:
-                raise LoopError("--schematic needs --corner and --dir")
-            folder = Path(arguments.dir)
-            folder.mkdir(parents=True, exist_ok=True)
-            header_path = folder / "header.spice"
-            header_path.write_text(corners.header(arguments.corner))
-            netlist_path = arguments.schematic
-            temperature = corners.temperature(arguments.corner)
-        else:
-            netlist_path, header_path, folder, temperature = signoff_environment()
+        netlist_path, header_path, folder, temperature = run_environment(arguments)
         result = run(arguments.deck, header_path, netlist_path, folder, temperature)
     except (LoopError, corners.CornerError) as error:
         print(f"loop: {error}", file=sys.stderr)

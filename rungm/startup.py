@@ -2,14 +2,13 @@
 # startup.py    receptor power-up at 1 pA and in the dark
 # ------------------------------------------------------------------
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rungm import corners, loop, spice
+from rungm import corners, loop, measure, spice
 
 # timed power-up
 PHOTOCURRENT       = 1e-12
@@ -43,32 +42,12 @@ class StartupError(Exception):
 # ------------------------------------------------------------------
 def read_record(path, columns):
     """Columns of a wrdata file, by name, after a check of its header."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise StartupError(f"{path}: transient data not found") from None
-    filled = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
-    if not filled:
-        raise StartupError(f"{path}: no data")
-    number, header = filled.pop(0)
-    if header.split() != list(columns):
-        raise StartupError(f"{path}:{number}: expected the header '{' '.join(columns)}', got '{header.strip()}'")
-    rows = []
-    for number, line in filled:
-        fields = line.split()
-        if len(fields) != len(columns):
-            raise StartupError(f"{path}:{number}: expected {len(columns)} columns, got '{line.strip()}'")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise StartupError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise StartupError(f"{path}:{number}: value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
+        data = measure.read_columns(path, len(columns), header=columns)
+    except measure.MeasureError as error:
+        raise StartupError(str(error)) from None
+    if len(data) < 2:
         raise StartupError(f"{path}: fewer than two time points")
-    data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise StartupError(f"{path}: times do not rise")
     return {name: data[:, index] for index, name in enumerate(columns)}
@@ -196,23 +175,11 @@ def run(template_path, header_path, netlist_path, folder, temperature):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rungm.startup")
     parser.add_argument("--deck", default="build/benches/startup.sp", help="rendered startup deck")
-    parser.add_argument("--schematic", help="receptor netlist for a run outside signoff")
-    parser.add_argument("--corner", help="corner of a run outside signoff")
-    parser.add_argument("--dir", help="run folder of a run outside signoff")
+    loop.add_run_options(parser)
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.schematic:
-            if not arguments.corner or not arguments.dir:
-                raise StartupError("--schematic needs --corner and --dir")
-            folder = Path(arguments.dir)
-            folder.mkdir(parents=True, exist_ok=True)
-            header_path = folder / "header.spice"
-            header_path.write_text(corners.header(arguments.corner))
-            netlist_path = arguments.schematic
-            temperature = corners.temperature(arguments.corner)
-        else:
-            netlist_path, header_path, folder, temperature = loop.signoff_environment()
+        netlist_path, header_path, folder, temperature = loop.run_environment(arguments)
         result = run(arguments.deck, header_path, netlist_path, folder, temperature)
     except (StartupError, loop.LoopError, corners.CornerError) as error:
         print(f"startup: {error}", file=sys.stderr)

@@ -183,8 +183,8 @@ def test_dark_time_beyond_the_run_is_an_error(tmp_path):
 
 @pytest.mark.parametrize("missing, message", [
     (startup.BASE_DATA, "AC data not found"),
-    (startup.LIGHT_DATA, "transient data not found"),
-    (startup.DARK_DATA, "transient data not found"),
+    (startup.LIGHT_DATA, "data file not found"),
+    (startup.DARK_DATA, "data file not found"),
 ])
 def test_missing_data_is_an_error(tmp_path, missing, message):
     write_base(tmp_path, BASE_PF * 1e-12)
@@ -197,8 +197,8 @@ def test_missing_data_is_an_error(tmp_path, missing, message):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda lines: [lines[0].replace("v(xdut.g)", "v(xdut.d1)")] + lines[1:], "expected the header"),
-    (lambda lines: lines[:9] + [lines[9] + " 1.0"] + lines[10:], "expected 6 columns"),
-    (lambda lines: lines[:9] + [" ".join(lines[9].split()[:-1])] + lines[10:], "expected 6 columns"),
+    (lambda lines: lines[:9] + [lines[9] + " 1.0"] + lines[10:], "expected 6 numbers"),
+    (lambda lines: lines[:9] + [" ".join(lines[9].split()[:-1])] + lines[10:], "expected 6 numbers"),
     (lambda lines: lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:], "not a number"),
     (lambda lines: lines[:9] + [" ".join(lines[9].split()[:2] + ["nan"] + lines[9].split()[3:])] + lines[10:],
      "not finite"),
