@@ -123,15 +123,9 @@ def run(template_path, loop_template_path, header_path, netlist_path, folder, te
     times_path.write_text(times_file(times))
 
     try:
-        source = Path(netlist_path).read_text()
-    except FileNotFoundError:
-        raise KickError(f"{netlist_path}: netlist not found") from None
-    try:
-        sensed = loop.sense_netlist(source)
+        sensed_path = loop.write_sensed(netlist_path, folder)
     except loop.LoopError as error:
         raise KickError(str(error)) from None
-    sensed_path = folder / "receptor_sense.spice"
-    sensed_path.write_text(sensed)
 
     try:
         template = Path(template_path).read_text()

@@ -35,6 +35,7 @@ BASE_DATA      = "loop_base.dat"
 # emitter current sense, a zero-volt source in the emitter lead of MPE
 SENSE_NET      = "e_sense"
 SENSE_SOURCE   = "VSENSE"
+SENSE_FILE     = "receptor_sense.spice"
 
 # AC sweep, rendered into the loop deck
 PER_DECADE    = 40
@@ -179,6 +180,17 @@ def sense_netlist(text):
     fields[position] = SENSE_NET
     result = lines[:index] + [" ".join(fields), f"{SENSE_SOURCE} {SENSE_NET} {emitter} 0"] + lines[index + 1:]
     return "\n".join(result) + "\n"
+
+
+def write_sensed(netlist_path, folder):
+    """Writes the receptor netlist with its sense source into the run folder and returns its path."""
+    try:
+        source = Path(netlist_path).read_text()
+    except FileNotFoundError:
+        raise LoopError(f"{netlist_path}: netlist not found") from None
+    path = Path(folder) / SENSE_FILE
+    path.write_text(sense_netlist(source))
+    return path
 
 
 # ------------------------------------------------------------------

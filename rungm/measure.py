@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-
 # transfer grid: three points a decade from 10 pA to 10 nA
 TRANSFER_START      = 1e-11
 TRANSFER_POINTS     = 10

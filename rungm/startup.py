@@ -21,7 +21,6 @@ DEADLINE_CONSTANTS = 6
 DARK_TIME          = 5e-3
 
 # run files
-SENSE_FILE         = "receptor_sense.spice"
 BASE_DATA          = "startup_base.dat"
 LIGHT_DATA         = "startup_1p.dat"
 DARK_DATA          = "startup_dark.dat"
@@ -148,15 +147,9 @@ def run(template_path, header_path, netlist_path, folder, temperature):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        source = Path(netlist_path).read_text()
-    except FileNotFoundError:
-        raise StartupError(f"{netlist_path}: netlist not found") from None
-    try:
-        sensed = loop.sense_netlist(source)
+        sensed_path = loop.write_sensed(netlist_path, folder)
     except loop.LoopError as error:
         raise StartupError(str(error)) from None
-    sensed_path = folder / SENSE_FILE
-    sensed_path.write_text(sensed)
 
     try:
         template = Path(template_path).read_text()
