@@ -12,9 +12,9 @@ export PDK ?= sky130A
 timed = t0=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s"; exit $$status
 
-.PHONY: all tools setup netlist layout tables plots check-stack signoff test pytest clean
+.PHONY: all tools setup netlist layout tables plots check-stack size verify signoff test pytest clean
 
-all: check-stack signoff
+all: check-stack verify signoff
 
 # ------------------------------------------------------------------
 # Tools and the kit
@@ -71,13 +71,22 @@ plots: tools setup
 check-stack: $(TABLES)
 	@$(call timed,check-stack,$(RUNGM) stack --check)
 
+# The OTA's sizing is committed; this makes it again from the tables,
+# with the predictions in build/sizing/ota.json.
+size: $(TABLES)
+	@$(call timed,size,$(RUNGM) size ota)
+
+verify: size netlist
+	@$(call timed,verify,$(RUNGM) verify ota)
+
 signoff: tools netlist layout $(TABLES)
 	@$(call timed,signoff,signoff run $(CONFIG))
 
 # ------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------
-pytest: tools setup
+# The sizing tests read the device tables.
+pytest: tools setup $(TABLES)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
 test: pytest check-stack signoff

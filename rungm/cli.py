@@ -12,10 +12,24 @@ from pathlib import Path
 
 import jinja2
 
-from rungm import corners, kick, loop, render, spice, stack, tables
+from rungm import corners, kick, loop, ota, render, spice, stack, tables, verify
 
-CELLS   = ["receptor"]
-BENCHES = ["transfer", "kick", "loop", "startup"]
+CELLS        = ["receptor", "ota"]
+LAYOUT_CELLS = ["receptor"]
+BENCHES      = ["transfer", "kick", "loop", "startup", "openloop", "supply", "wake"]
+
+# OTA benches: reset level, load per side, AC sweep, and the wake run.
+# The wake run's operating point starts from the running reference
+# (nodeset on its gates, near their value at every corner).
+OTA_BENCH = {
+    "vcm":            0.9,
+    "load_pf":        2,
+    "openloop_sweep": "dec 20 1 10g",
+    "wake_edge_us":   1,
+    "wake_stop_us":   6,
+    "wake_band":      0.1,
+    "wake_nodeset":   {"nb": 0.6, "pb": 0.7},
+}
 
 
 def sizing_context(root):
@@ -36,6 +50,8 @@ def netlist(root, build):
     context["wait_periods"] = kick.WAIT_PERIODS
     context["read_periods"] = kick.READ_PERIODS
     context["floor_factor"] = kick.FLOOR_FACTOR
+    context["ota"] = render.load_ota_sizing(Path(root) / "sizing" / "ota.toml")
+    context.update(OTA_BENCH)
     written = []
     for cell in CELLS:
         written.append(render.render(f"cells/{cell}.spice.j2", build / "cells" / f"{cell}.spice", root, **context))
@@ -63,7 +79,7 @@ def layout(root, build):
     folder = build / "layout"
     (build / "gds").mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in CELLS:
+    for cell in LAYOUT_CELLS:
         script = render.render(f"layout/{cell}.tcl.j2", folder / f"{cell}.tcl", root, **context)
         log = folder / f"{cell}.log"
         gds = build / "gds" / f"{cell}.gds"
@@ -174,6 +190,11 @@ def main(argv=None):
     stack_command = commands.add_parser("stack", help="feedback-stack model with body effect")
     stack_command.add_argument("--corner", action="append", help="one corner (repeatable); default all")
     stack_command.add_argument("--check", action="store_true", help="compare V2 with ngspice at three currents")
+    size_command = commands.add_parser("size", help="size a block from the tables and write its predictions")
+    size_command.add_argument("block", choices=["ota"])
+    verify_command = commands.add_parser("verify", help="predictions against own ngspice runs at every corner")
+    verify_command.add_argument("block", choices=["ota"])
+    verify_command.add_argument("--corner", action="append", help="one corner (repeatable); default all")
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root).resolve()
@@ -192,13 +213,17 @@ def main(argv=None):
             return 0 if table_status(build, corner_names) else 1
         elif arguments.command == "tables":
             written = build_tables(root, build, corner_names, arguments.plot)
+        elif arguments.command == "size":
+            written = ota.run(root, build)
+        elif arguments.command == "verify":
+            return 0 if verify.ota(root, build, corner_names) else 1
         else:
             return 0 if stack_model(root, build, corner_names, arguments.check) else 1
     except jinja2.TemplateError as error:
         print(f"rungm: template error: {error}", file=sys.stderr)
         return 1
     except (render.SizingError, tables.TableError, stack.StackError, spice.SpiceError,
-            corners.CornerError, RuntimeError) as error:
+            corners.CornerError, ota.OtaError, verify.VerifyError, RuntimeError) as error:
         print(f"rungm: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -206,7 +206,11 @@ def read_ac(path, columns):
     rows = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
-        if not fields or not re.match(r"^[-+.\d]", fields[0]):
+        if not fields:
+            continue
+
+        # wrdata's vector names, on the first line only
+        if number == 1 and fields[0] == "frequency":
             continue
         if len(fields) != columns:
             raise LoopError(f"{path}:{number}: expected {columns} columns, got '{line.strip()}'")

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
+from rungm.loop import PHASE_STEP, LoopError, margin
+
 # transfer grid: three points a decade from 10 pA to 10 nA
 TRANSFER_START      = 1e-11
 TRANSFER_POINTS     = 10
@@ -19,6 +21,12 @@ GRID_TOLERANCE      = 1e-3
 WINDOW_SLACK        = 0.002
 MINIMUM_POINTS      = 400
 WRDATA_HEADER       = ("time", "v(out)")
+
+# open-loop AC run of the OTA, as wrdata writes it with wr_vecnames
+OPENLOOP_HEADER     = ("frequency", "v(outp)", "v(outp)", "v(outn)", "v(outn)")
+
+# largest phase at the lowest point, degrees either side of 0
+SENSE_PHASE         = 45.0
 
 # comment lines of a data file
 COMMENT_MARKS       = ("*", "#")
@@ -219,7 +227,69 @@ def overshoot(path, step_time):
     return 100.0 * (extreme - final) / step
 
 
-MEASURES = {"transfer": transfer}
+def read_openloop(path):
+    """Frequency and differential gain v(outp) - v(outn) of the open-loop run."""
+    data = read_columns(path, 5, OPENLOOP_HEADER)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two frequency points")
+    frequency = data[:, 0]
+    if frequency[0] <= 0:
+        raise MeasureError(f"{path}: first frequency {frequency[0]:g} Hz is not positive")
+    falls = np.flatnonzero(np.diff(frequency) <= 0)
+    if falls.size:
+        raise MeasureError(f"{path}: frequency does not rise after {frequency[falls[0]]:g} Hz")
+    gain = (data[:, 1] + 1j * data[:, 2]) - (data[:, 3] + 1j * data[:, 4])
+    return frequency, gain
+
+
+def openloop(path):
+    """DC gain, unity-gain bandwidth and phase margin of the OTA's differential gain."""
+    frequency, gain = read_openloop(path)
+    magnitude = np.abs(gain)
+    zero = np.flatnonzero(magnitude == 0)
+    if zero.size:
+        raise MeasureError(f"{path}: the amplifier's gain is zero at {frequency[zero[0]]:g} Hz")
+
+    # A swapped input or output pair reads near 180 degrees at the lowest
+    # point and would put the margin 180 degrees off, so it is refused.
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= SENSE_PHASE:
+        raise MeasureError(f"{path}: the amplifier's phase is {phase[0]:+.1f} degrees at {frequency[0]:g} Hz, "
+                           f"not within {SENSE_PHASE:.0f} of 0, so its differential sense is inverted "
+                           "or the sweep does not start in its flat band")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"{path}: the amplifier's gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, "
+                           "not above unity")
+    if magnitude[-1] > 1:
+        raise MeasureError(f"{path}: the amplifier's gain is still {magnitude[-1]:.3g} at the last point, "
+                           f"{frequency[-1]:g} Hz, so it does not cross unity inside the sweep")
+
+    # phase steps up to the last crossing
+    above = magnitude > 1
+    last = np.flatnonzero(above[:-1] & ~above[1:])[-1]
+    steps = np.abs(np.diff(phase[:last + 2]))
+    if np.any(steps > PHASE_STEP):
+        worst = int(np.argmax(steps))
+        raise MeasureError(f"{path}: the amplifier's phase moves {steps[worst]:.0f} degrees between "
+                           f"{frequency[worst]:g} and {frequency[worst + 1]:g} Hz, too coarse a sweep "
+                           "to follow it")
+
+    # margin() words its refusals for the receptor's loop, so each one an
+    # amplifier can meet is made above in its own terms.  Only a phase lead
+    # past 0 degrees at the crossing is left to it.
+    try:
+        figure = margin(frequency, gain)
+    except LoopError:
+        raise MeasureError(f"{path}: the amplifier's phase leads past 0 degrees at its unity-gain crossing, "
+                           "so no phase margin is read") from None
+    return {
+        "gain_db":  float(figure["dc_db"]),
+        "ugbw_mhz": float(1e-6 * figure["ugf_hz"]),
+        "pm_deg":   float(figure["pm_deg"]),
+    }
+
+
+MEASURES = {"transfer": transfer, "openloop": openloop}
 
 
 def default_path(name):

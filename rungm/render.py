@@ -168,6 +168,94 @@ def check_caps(path, caps):
                                   f"which the kit's generator cannot draw")
 
 
+# ------------------------------------------------------------------
+# OTA sizing
+# ------------------------------------------------------------------
+OTA_FETS = {
+    "nfet": ("MIP", "MIN", "MT", "MCNN", "MCNP", "MSA1", "MSA2", "MSB1", "MSB2", "MTA1", "MTA2", "MTB1",
+             "MTB2", "MB1", "MB2", "MBCN", "MIR", "MTR", "MNCP", "MSN", "MSI", "MSO", "MINVN", "MON", "MOCN"),
+    "pfet": ("MCPN", "MCPP", "MLN", "MLP", "MDC", "MDCC", "MP1", "MP2", "MPCN", "MBCP", "MSE", "MSU",
+             "MINVP", "MOP", "MOCP", "MOCM"),
+}
+OTA_RESISTORS   = ("RB", "RSA", "RSB", "RX", "RY")
+OTA_FET_FIELDS  = ("type", "w", "l", "count")
+OTA_RES_FIELDS  = ("type", "l")
+OTA_KEYS        = ("fet", "res")
+
+# The kit's xhigh_po resistor of 0.35 um width; its generator draws
+# 0.5 um and longer.
+RES_TYPES       = ("xhigh_po_0p35",)
+RES_LEAST_L     = 0.5
+
+# Halves of the circuit that must be drawn alike.
+OTA_MATCHED     = (("MIP", "MIN"), ("MCNN", "MCNP"), ("MCPN", "MCPP"), ("MLN", "MLP"),
+                   ("MSA1", "MSA2", "MSB1", "MSB2"), ("MTA1", "MTA2", "MTB1", "MTB2"), ("MP1", "MP2"),
+                   ("RSA", "RSB"))
+
+
+def load_ota_sizing(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            sizing = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"{path}: sizing file not found; run 'rungm size ota'") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+    for key in sizing:
+        if key not in OTA_KEYS:
+            raise SizingError(f"{path}: unknown key {shown(key)} at top level")
+    for key in OTA_KEYS:
+        if not isinstance(sizing.get(key), dict):
+            raise SizingError(f"{path}: no '{key}' table")
+
+    fets, resistors = sizing["fet"], sizing["res"]
+    kinds = {name: kind for kind, names in OTA_FETS.items() for name in names}
+    for name in fets:
+        if name not in kinds:
+            raise SizingError(f"{path}: fet {shown(name)} is not a device of the ota cell")
+    missing = [name for name in kinds if name not in fets]
+    if missing:
+        raise SizingError(f"{path}: no entry for fet {' '.join(missing)}")
+    for name, device in fets.items():
+        check_fields(path, f"fet {name}", device, OTA_FET_FIELDS)
+        if device["type"] != kinds[name]:
+            raise SizingError(f"{path}: fet {name} has type {shown(device['type'])}, but the cell draws an {kinds[name]}")
+        for field in ("w", "l"):
+            value = device[field]
+            if not is_number(value) or value < FET_LEAST[field]:
+                raise SizingError(f"{path}: fet {name} has {field} = {shown(value)}, "
+                                  f"not a number of at least {FET_LEAST[field]} um")
+        check_count(path, f"fet {name}", device["count"])
+
+    for name in resistors:
+        if name not in OTA_RESISTORS:
+            raise SizingError(f"{path}: resistor {shown(name)} is not a device of the ota cell")
+    missing = [name for name in OTA_RESISTORS if name not in resistors]
+    if missing:
+        raise SizingError(f"{path}: no entry for resistor {' '.join(missing)}")
+    for name, resistor in resistors.items():
+        check_fields(path, f"resistor {name}", resistor, OTA_RES_FIELDS)
+        if resistor["type"] not in RES_TYPES:
+            raise SizingError(f"{path}: resistor {name} has type {shown(resistor['type'])}, "
+                              f"not {' or '.join(RES_TYPES)}")
+        if not is_number(resistor["l"]) or resistor["l"] < RES_LEAST_L:
+            raise SizingError(f"{path}: resistor {name} has l = {shown(resistor['l'])}, "
+                              f"not a number of at least {RES_LEAST_L} um")
+
+    for group in OTA_MATCHED:
+        entries = [fets.get(name) or resistors.get(name) for name in group]
+        if any(entry != entries[0] for entry in entries):
+            raise SizingError(f"{path}: {', '.join(group)} must be sized alike")
+    return sizing
+
+
+def check_count(path, label, count):
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise SizingError(f"{path}: {label} has a count of {shown(count)}, not a whole number of at least 1")
+
+
 def environment(root=ROOT):
     return jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(Path(root) / "templates")),

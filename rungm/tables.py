@@ -23,7 +23,7 @@ LENGTHS = (0.15, 0.5, 1.0, 2.0, 4.0, 8.0)
 # (start, stop, step) in V; magnitudes, so a pfet's VGS is its VSG
 GRID_VGS  = (0.0, 1.8, 0.02)
 GRID_VSB  = (0.0, 1.0, 0.2)
-GRID_VDS  = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8)
+GRID_VDS  = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8)
 DIODE_VGS = (0.0, 1.8, 0.01)
 DIODE_VSB = (0.0, 1.0, 0.05)
 

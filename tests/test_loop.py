@@ -658,3 +658,17 @@ def test_missing_netlist_fails_the_command(rendered, tmp_path, monkeypatch, caps
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert loop.main(["--deck", str(rendered / "benches" / "loop.sp")]) == 1
     assert "netlist not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("row", ["nan 1 2", "inf 1 2", "x2 1 2", "-nan 1 2", "frequency v(photo) v(photo)"])
+def test_ac_reader_refuses_a_row_that_is_not_numbers(tmp_path, row):
+    path = tmp_path / loop.BASE_DATA
+    path.write_text(f" frequency v(photo) v(photo)\n 1e6 0 -1e-6\n {row}\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_ac(path, 3)
+
+
+def test_ac_reader_takes_the_header_and_numbers(tmp_path):
+    path = tmp_path / loop.BASE_DATA
+    path.write_text(" frequency v(photo) v(photo)\n 1e6 0 -1e-6\n 2e6 0 -2e-6\n")
+    assert loop.read_ac(path, 3) == [[1e6, 0.0, -1e-6], [2e6, 0.0, -2e-6]]

@@ -219,3 +219,70 @@ def test_both_drawn_pnps_render(project, capsys, device):
     assert cli.main(["--root", str(project), "layout"]) == 0
     assert (project / "build" / "gds" / "receptor.gds").is_file()
     assert capsys.readouterr().err == ""
+
+
+# ------------------------------------------------------------------
+# OTA sizing and cell
+# ------------------------------------------------------------------
+def edit_ota(project, pattern, replacement):
+    path = project / "sizing" / "ota.toml"
+    text, count = re.subn(pattern, replacement, path.read_text(), count=1, flags=re.M | re.S)
+    assert count == 1, pattern
+    path.write_text(text)
+
+
+def test_ota_netlist_follows_sizing(project):
+    cli.netlist(project, project / "build")
+    text = (project / "build" / "cells" / "ota.spice").read_text()
+    assert re.search(r"^\.subckt ota VDD VSS INP INN OUTP OUTN VCM EN$", text, re.M)
+    sizing = render.load_ota_sizing(project / "sizing" / "ota.toml")
+    for name, device in sizing["fet"].items():
+        lines = re.findall(rf"^X{name}(?:_\d+)? .*$", text, re.M)
+        assert len(lines) == device["count"], name
+        for line in lines:
+            assert f"sky130_fd_pr__{device['type']}_01v8 W={device['w']} L={device['l']}" in line
+    for name, resistor in sizing["res"].items():
+        assert re.search(rf"^X{name} \S+ \S+ VSS sky130_fd_pr__res_{resistor['type']} L={resistor['l']}$", text, re.M)
+    assert " m=" not in text.lower()
+
+
+def test_ota_signal_path_wiring(project):
+    cli.netlist(project, project / "build")
+    text = (project / "build" / "cells" / "ota.spice").read_text()
+    for wiring in (r"XMIP_\d+ sn INP tail VSS", r"XMIN_\d+ sp INN tail VSS", r"XMCNN_\d+ OUTN vcn sn VSS",
+                   r"XMCNP_\d+ OUTP vcn sp VSS", r"XMLN_\d+ un cmfb VDD VDD", r"XMSA1_\d+ VDD OUTP sa1 VSS",
+                   r"XMSA2_\d+ cmfb VCM sa2 VSS", r"XMSB1_\d+ VDD OUTN sb1 VSS", r"XMSB2_\d+ cmfb VCM sb2 VSS"):
+        assert re.search(rf"^{wiring} ", text, re.M), wiring
+
+
+def test_missing_ota_sizing(project):
+    (project / "sizing" / "ota.toml").unlink()
+    with pytest.raises(render.SizingError, match="ota.toml: sizing file not found"):
+        cli.netlist(project, project / "build")
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r'\[fet\.MIP\]\ntype  = "nfet"', '[fet.MIP]\ntype  = "pfet"', "fet MIP has type 'pfet'"),
+    (r'(\[fet\.MT\]\n.*?w     = )[\d.]+', r'\g<1>0.3', "fet MT has w = 0.3"),
+    (r'(\[fet\.MT\]\n.*?count = )\d+', r'\g<1>0', "fet MT has a count of 0"),
+    (r'(\[fet\.MT\]\n.*?count = )\d+', r'\g<1>2.5', "fet MT has a count of 2.5"),
+    (r'(\[fet\.MT\]\n.*?l     = )1\.0', r'\g<1>"1"', "fet MT has l = '1'"),
+    (r'(\[fet\.MIP\]\n.*?w     = )[\d.]+', r'\g<1>12.25', "MIP, MIN must be sized alike"),
+    (r'(\[fet\.MSB2\]\n.*?count = )\d+', r'\g<1>99', "MSA1, MSA2, MSB1, MSB2 must be sized alike"),
+    (r'(\[res\.RSB\]\n.*?l     = )', r'\g<1>1', "RSA, RSB must be sized alike"),
+    (r'(\[res\.RB\]\n.*?l     = )[\d.]+', r'\g<1>0.2', "resistor RB has l = 0.2"),
+    (r'(\[res\.RB\]\ntype  = )"xhigh_po_0p35"', r'\g<1>"nokit"', "resistor RB has type 'nokit'"),
+    (r'\[fet\.MSI\]', '[fet.MXX]', "fet 'MXX' is not a device of the ota cell"),
+    (r'\[res\.RX\]\ntype  = "xhigh_po_0p35"\nl     = [\d.]+\n', '', "no entry for resistor RX"),
+    (r'\A', 'extra = 1\n', "unknown key 'extra'"),
+])
+def test_bad_ota_sizing(project, pattern, replacement, message):
+    edit_ota(project, pattern, replacement)
+    with pytest.raises(render.SizingError, match=re.escape(message)):
+        cli.netlist(project, project / "build")
+
+
+def test_garbled_ota_sizing(project, capsys):
+    (project / "sizing" / "ota.toml").write_text("[fet.MIP\n")
+    assert cli.main(["--root", str(project), "netlist"]) == 1
+    assert "ota.toml" in capsys.readouterr().err
