@@ -16,6 +16,10 @@ CLP    outp  0     {{ load_pf }}p
 CLN    outn  0     {{ load_pf }}p
 XDUT   vdd   0     inp inn outp outn vcm en ota
 
+* The default gmin of 1e-12 S on every node would pass more current
+* than the powered-down devices leak at 27 C.
+.option gmin=1e-15
+
 .control
 set num_threads = 1
 op
