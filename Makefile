@@ -89,7 +89,7 @@ signoff: tools netlist layout $(TABLES)
 pytest: tools setup $(TABLES)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
-test: pytest check-stack signoff
+test: pytest check-stack verify signoff
 
 clean:
 	rm -rf build

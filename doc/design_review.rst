@@ -15,7 +15,7 @@ severity, the fix and the test or run that covers it. A test that belongs
 to a later part is marked as not built, with the pending row that holds it.
 The figures of the failing cases are the hand calculations of Design
 review of the architecture, section 1, under the same finding number.
-Figures of the covers name their run, R1 to R11, as listed in section 7.
+Figures of the covers name their run, R1 to R13, as listed in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,10 @@ Figures of the covers name their run, R1 to R11, as listed in section 7.
      - Size the OTA for tau of at most 0.12 us at ss with high R, still
        under 80 uA.
      - ``settle`` bench through ``signoff run`` at ss. Not built yet
-       (``frontend:spec:settling``, ``rungm:ota_sizing``).
+       (``frontend:spec:settling``). ``rungm size ota`` sizes the input
+       pair for 1.25 times the 95.0 uS that the time constant needs at
+       ss, and one input device gives 143.3 uS there (R12), at 30.5 uA of
+       supply at ss and 50.6 uA at ff_hot.
    * - 3
      - The bench measures from the wait time while the prediction started
        from the start-up time, and floating nodes in power-down leak
@@ -155,7 +158,9 @@ or the hand calculation that gives them.
      - In reset both Cs input plates connect to the reference buffer, and
        after release only the signal side switches to the signal buffer.
        The frontend bench runs with the reference at 10 pA and at 10 nA.
-     - Not built yet (``rungm:case_input_common_mode``).
+     - Not built yet (``rungm:case_input_common_mode``). The OTA's tail
+       current falls by 10% at an input common mode of 0.69 to 0.72 V
+       (R13), so its input pair is indeed off at 0.32 V.
    * - 2
      - SAMPLE falls on the edge that enters standby, where reset shorts
        the outputs and EN powers the OTA down, so a track-and-hold closed
@@ -188,7 +193,10 @@ or the hand calculation that gives them.
      - The ``cm`` bench runs at differential outputs of -0.7, 0 and
        +0.7 V with the same 30 mV limit, and the sense pairs are sized
        for 0.35 V per side.
-     - Not built yet (``rungm:case_cm_swing``).
+     - ``rungm size ota`` sizes the sense pairs for 0.35 V a side (ten
+       10 / 0.5 um devices, 17.6 um resistors). In open loop at 0.35 V a
+       side the output common mode lies 5 to 8 mV below VCM (R13). The
+       ``cm`` bench is not built yet (``rungm:case_cm_swing``).
 
 Over the four corners the receptor as first landed leaves 7.38 to
 9.81 mV at 160 pA (R2), and the compensated one 7.41 to 9.75 mV (R1,
@@ -422,8 +430,8 @@ that review alone, because the loop bench already gives the margin.
 
 Every bench and check named as a cover above runs in one or more of the
 places below. ``make test`` runs pytest, then ``rungm stack --check``,
-then ``signoff run signoff/frontend.toml``, and ``.ci/run`` calls
-``make test``.
+``rungm size ota`` and ``rungm verify ota``, then ``signoff run
+signoff/frontend.toml``, and ``.ci/run`` calls ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -475,6 +483,28 @@ then ``signoff run signoff/frontend.toml``, and ``.ci/run`` calls
    * - fault ``cg_small``
      - fails receptor_stability
      -
+     -
+   * - ``openloop`` and ``supply`` benches
+     - rows dc_gain, active_current and powerdown_current (stretch) on
+       the OTA's schematic
+     - the benches on the OTA and on stand-ins with known currents, the
+       openloop post on made responses (``tests/test_ota_benches.py``,
+       ``tests/test_openloop.py``)
+     - ``rungm verify ota`` in ``make test``, against the predictions
+   * - ``wake`` bench
+     - rows ota_start and ota_start_time (stretch) on the OTA's
+       schematic, held by goals
+     - the bench on the OTA, without MSI and on stand-ins
+       (``tests/test_ota_benches.py``)
+     -
+   * - fault ``ota_no_startup``
+     - the wake test of the real OTA at tt, on a patched copy
+     -
+     -
+   * - ``rungm size ota``
+     -
+     - the committed sizing against a fresh one, the DC gain by hand
+       (``tests/test_ota_sizing.py``)
      -
 
 7. Runs behind the figures
@@ -555,3 +585,18 @@ an older commit was repeated on a clone of that commit.
        bench's command logs of the fault ``cg_small``)
      - tt, ss, ff, ff_hot, extracted
      - commit 578e5f4 with the fault entry and its patch
+   * - R12
+     - ``signoff run signoff/frontend.toml`` (values.csv and the run logs
+       of the openloop, supply and wake benches), and
+       ``python3 -m rungm.cli size ota``, ``netlist`` and ``verify ota``
+     - tt, ss, ff, ff_hot, schematic
+     - COMMIT
+   * - R13
+     - ngspice decks outside the repository on the rendered OTA with the
+       model header of ``rungm.corners``: a DC sweep of the differential
+       input in open loop with 2 pF a side (gain and common mode at 0.35
+       V a side), and a DC sweep of the input common mode with the inputs
+       tied (tail current against its value at 0.9 V); runs O3 and O5 of
+       the OTA's design notes
+     - tt, ss, ff, ff_hot, schematic
+     - COMMIT

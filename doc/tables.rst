@@ -60,7 +60,7 @@ so VGS of a pfet is its VSG. Widths are 1 and 10 um, and lengths 0.15,
      - saved
    * - grid
      - VGS 0 to 1.8 V in 20 mV, VSB 0 to 1 V in 0.2 V, at VDS of 0.05,
-       0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5 and 1.8 V
+       0.1, 0.15, 0.2, 0.25, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5 and 1.8 V
      - ID, gm, gds, gmb, cgg, vth
    * - diode
      - drain on gate, VGS 0 to 1.8 V in 10 mV, VSB 0 to 1 V in 50 mV
@@ -79,11 +79,18 @@ against ln IB between
 not swept, or at a corner with no table is an error, because the binned
 models make a figure between two lengths meaningless.
 
+VDS of 0.15 and 0.25 V were added for the OTA, whose input pair and
+loads sit at about 0.14 and 0.23 V. On the grid of ten points the
+predicted DC gain at tt was 66.3 dB (T9) against 69.45 dB simulated,
+because gds was interpolated linearly between 0.1 and 0.2 V. With the
+two points it is 68.1 dB (rungm readout OTA, run O2).
+
 2. Run time
 ===========
 
 The run times of ``python3 -m rungm.cli tables`` at all four corners on
-two cores are listed below (T1). The four processes share the two cores,
+two cores are listed below, on the grid of ten VDS points (T1). The grid
+of twelve points takes 30.3, 30.3 and 30.4 s in all in three runs (T8). The four processes share the two cores,
 so every corner takes about twice as long as on 8 cores, where the
 benchmark report gives 8.8 s for the same sweeps run one process a corner
 (T2).
@@ -107,7 +114,7 @@ benchmark report gives 8.8 s for the same sweeps run one process a corner
 
 ``python3 -m rungm.benchmark`` runs the same sweeps once as
 ``rungm tables`` does and once as one ngspice process a sweep (48
-processes), both with four workers in one invocation, and checks that the
+processes on the grid of ten VDS points), both with four workers in one invocation, and checks that the
 two give identical tables. Its report is committed beside this document,
 with the command that made it. In its run on 8 cores, one process a corner
 took 8.8 s and one process a sweep 49.3 s, a ratio of 5.63 (T2). Every
@@ -297,3 +304,13 @@ meanwhile.
        ``tests/faults/stack_no_body_effect.patch`` applied
      - tt, ss, ff, ff_hot, model and the netlisted MN1 and MN2
      - commit b7418e6 and the patch, tables of T1
+   * - T8
+     - ``taskset -c 6,7 python3 -m rungm.cli tables``, three times in a
+       row, with the times that it prints
+     - tt, ss, ff, ff_hot, device decks
+     - commit COMMIT
+   * - T9
+     - ``python3 -m rungm.cli size ota`` on tables of the grid of ten VDS
+       points
+     - tt, ss, ff, ff_hot, tables
+     - commit ad1064c with the grid of ten points

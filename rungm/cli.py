@@ -16,9 +16,10 @@ from rungm import corners, kick, loop, ota, render, spice, stack, tables, verify
 
 CELLS        = ["receptor", "ota"]
 LAYOUT_CELLS = ["receptor"]
-BENCHES      = ["transfer", "kick", "loop", "startup", "openloop", "supply", "wake"]
+BENCHES      = ["transfer", "kick", "loop", "startup", "openloop", "supply", "wake", "swing"]
 
-# OTA benches: reset level, load per side, AC sweep, and the wake run.
+# OTA benches: reset level, load per side, AC sweep, the wake run and
+# the swing sweep.
 # The wake run's operating point starts from the running reference
 # (nodeset on its gates, near their value at every corner).
 OTA_BENCH = {
@@ -29,6 +30,8 @@ OTA_BENCH = {
     "wake_stop_us":   6,
     "wake_band":      0.1,
     "wake_nodeset":   {"nb": 0.6, "pb": 0.7},
+    "swing_limit_mv": 5,
+    "swing_step_uv":  1,
 }
 
 

@@ -6,6 +6,8 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from rungm import corners, measure, spice
 
 # predicted figure, simulated figure, how they are compared
@@ -13,10 +15,34 @@ OTA_FIGURES = (
     ("dc_gain_db",  "gain_db",     "dB"),
     ("ugbw_mhz",    "ugbw_mhz",    "ratio"),
     ("i_active_ua", "i_active_ua", "ratio"),
+    ("gm_us",       "gm_input_us", "ratio"),
+    ("swing_v",     "swing_v",     "swing"),
 )
 
-# A gain in dB is compared as the ratio of the linear gains.
-AGREEMENT = 0.2
+# Least and greatest difference that agrees, by kind.  A gain in dB is
+# compared as the ratio of the linear gains.
+#
+# The predicted swing is the saturation edge of the cascodes, the
+# simulated one the point where the gain has fallen by 6 dB.  The gain
+# falls before that edge, so the prediction reads high, by 9 to 15% on
+# this design.  The band from 10% low to 30% high still refuses a
+# factor of 2 either way and a prediction taken from the other output
+# limit (47 to 49% high).
+AGREEMENT = {
+    "dB":    (-0.2, 0.2),
+    "ratio": (-0.2, 0.2),
+    "swing": (-0.1, 0.3),
+}
+
+# swing run, as wrdata writes it with wr_vecnames
+SWING_HEADER    = ("v-sweep", "v(outp)", "v(outn)")
+
+# least points in the run, and least steps from balance to each 6 dB point
+SWING_POINTS    = 1000
+SWING_STEPS     = 50
+
+# the 6 dB point, taken as half the gain at balance
+SWING_GAIN_DROP = 0.5
 
 
 class VerifyError(Exception):
@@ -49,8 +75,77 @@ def read_predictions(path, corner_names):
     return result
 
 
+def excursion(path, vod, gain, indices, threshold, direction):
+    """|vod| / 2 where the gain, taken in the order of indices, first falls below threshold."""
+    previous = None
+    for count, index in enumerate(indices):
+        if gain[index] < threshold:
+            break
+        previous = index
+    else:
+        raise VerifyError(f"{path}: the gain never falls 6 dB below its value at balance towards {direction} vod, "
+                          "so the sweep is too narrow")
+    if count < SWING_STEPS:
+        raise VerifyError(f"{path}: {count} steps from balance to the 6 dB point towards {direction} vod, "
+                          f"fewer than {SWING_STEPS}")
+
+    # between the last step above the threshold and the first below it
+    share = (gain[previous] - threshold) / (gain[previous] - gain[index])
+    return float(abs(vod[previous] + share * (vod[index] - vod[previous]))) / 2
+
+
+def swing(path):
+    """Swing per side from the DC sweep of the differential input, at the 6 dB loss of gain."""
+    path = Path(path)
+    try:
+        data = measure.read_columns(path, 3, SWING_HEADER)
+    except measure.MeasureError as error:
+        raise VerifyError(str(error)) from None
+    if len(data) < SWING_POINTS:
+        raise VerifyError(f"{path}: {len(data)} points, fewer than {SWING_POINTS}")
+    vid = data[:, 0]
+    vod = data[:, 1] - data[:, 2]
+    falls = np.flatnonzero(np.diff(vid) <= 0)
+    if falls.size:
+        raise VerifyError(f"{path}: the input does not rise after {vid[falls[0]]:g} V")
+
+    # incremental gain, and vod, at the middle of each step
+    gain = np.diff(vod) / np.diff(vid)
+    middle_vid = (vid[1:] + vid[:-1]) / 2
+    middle_vod = (vod[1:] + vod[:-1]) / 2
+
+    # balance: the one crossing of vod through 0
+    crossings = np.flatnonzero(np.sign(vod[:-1]) * np.sign(vod[1:]) <= 0)
+    if crossings.size == 0:
+        raise VerifyError(f"{path}: vod runs from {vod[0]:g} to {vod[-1]:g} V and never crosses 0")
+    if crossings.size > 1 and not np.all(np.diff(crossings) == 1):
+        raise VerifyError(f"{path}: vod crosses 0 at {vid[crossings[0]]:g} V and again at "
+                          f"{vid[crossings[-1]]:g} V")
+    first = crossings[0]
+    if vod[first + 1] == vod[first]:
+        balance = vid[first]
+    else:
+        balance = vid[first] - vod[first] * (vid[first + 1] - vid[first]) / (vod[first + 1] - vod[first])
+    gain_balance = float(np.interp(balance, middle_vid, gain))
+    if not gain_balance > 0:
+        raise VerifyError(f"{path}: the gain at balance is {gain_balance:g}, not positive")
+
+    # outward from balance on each side
+    threshold = SWING_GAIN_DROP * gain_balance
+    upper = int(np.searchsorted(middle_vid, balance))
+    positive = excursion(path, middle_vod, gain, range(upper, len(gain)), threshold, "positive")
+    negative = excursion(path, middle_vod, gain, range(upper - 1, -1, -1), threshold, "negative")
+    return {
+        "swing_v":          min(positive, negative),
+        "swing_positive_v": positive,
+        "swing_negative_v": negative,
+        "gain_balance":     gain_balance,
+        "offset_v":         float(balance),
+    }
+
+
 def simulate_ota(build, corner):
-    """Gain, unity-gain frequency and active current of the schematic at one corner."""
+    """Gain, unity-gain frequency, active current, input gm and swing of the schematic at one corner."""
     cell = (build / "cells" / "ota.spice").read_text()
     header = corners.header(corner)
     folder = build / "verify" / "ota" / corner
@@ -65,6 +160,14 @@ def simulate_ota(build, corner):
 
     supply = spice.schematic_deck((build / "benches" / "supply.sp").read_text(), cell, header)
     figures.update(spice.run(supply, folder / "supply", names=["i_active_ua", "i_off_na"]))
+
+    swing_deck = spice.schematic_deck((build / "benches" / "swing.sp").read_text(), cell, header)
+    figures.update(spice.run(swing_deck, folder / "swing", names=["gm_input_us"]))
+    try:
+        found = swing(folder / "swing" / "swing.dat")
+    except VerifyError as error:
+        raise VerifyError(f"swing at {corner}: {error}") from None
+    figures["swing_v"] = found["swing_v"]
     return figures
 
 
@@ -75,22 +178,27 @@ def difference(kind, predicted, simulated):
     return predicted / simulated - 1
 
 
+def agrees(kind, share):
+    least, greatest = AGREEMENT[kind]
+    return least <= share <= greatest
+
+
 def compare(predicted, simulated):
     """Rows of corner, figure, predicted, simulated and difference, and whether all agree."""
     rows = []
     for corner in predicted:
         for name, bench_name, kind in OTA_FIGURES:
             value = simulated[corner][bench_name]
-            if kind == "ratio" and value <= 0:
+            if kind != "dB" and value <= 0:
                 raise VerifyError(f"{bench_name} at {corner} is {value:g}, not positive")
             share = difference(kind, predicted[corner][name], value)
-            rows.append((corner, name, predicted[corner][name], value, share, abs(share) <= AGREEMENT))
+            rows.append((corner, name, predicted[corner][name], value, share, agrees(kind, share)))
     return rows, all(row[-1] for row in rows)
 
 
 def ota(root, build, corner_names, workers=2):
     predicted = read_predictions(build / "sizing" / "ota.json", corner_names)
-    for name in ("cells/ota.spice", "benches/openloop.sp", "benches/supply.sp"):
+    for name in ("cells/ota.spice", "benches/openloop.sp", "benches/supply.sp", "benches/swing.sp"):
         if not (build / name).is_file():
             raise VerifyError(f"{build / name}: not rendered; run 'rungm netlist' first")
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -99,8 +207,10 @@ def ota(root, build, corner_names, workers=2):
     rows, agreed = compare(predicted, simulated)
 
     print(f"{'corner':<8}{'figure':<13}{'predicted':>11}{'simulated':>11}{'difference':>12}")
+    kinds = {name: kind for name, _, kind in OTA_FIGURES}
     for corner, name, value, measured, share, within in rows:
-        mark = "" if within else "  over 20%"
+        least, greatest = AGREEMENT[kinds[name]]
+        mark = "" if within else f"  outside {100 * least:+.0f} to {100 * greatest:+.0f}%"
         print(f"{corner:<8}{name:<13}{value:>11.4g}{measured:>11.4g}{100 * share:>11.1f}%{mark}")
     print(f"verify ota: {'PASS' if agreed else 'FAIL'}")
     return agreed
