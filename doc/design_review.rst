@@ -326,7 +326,7 @@ cases are those hand calculations. The covers name their own runs
        degrees at tt and 7.5 degrees at ff_hot (R6 against R1).
 
 5. Findings of review runs on the compensated receptor
-=====================================================
+======================================================
 
 Design review of the architecture, section 5, holds the findings of runs
 on the compensated receptor beyond the decades that its benches covered,
@@ -590,7 +590,7 @@ an older commit was repeated on a clone of that commit.
        of the openloop, supply and wake benches), and
        ``python3 -m rungm.cli size ota``, ``netlist`` and ``verify ota``
      - tt, ss, ff, ff_hot, schematic
-     - COMMIT
+     - commit e2c51ab
    * - R13
      - ngspice decks outside the repository on the rendered OTA with the
        model header of ``rungm.corners``: a DC sweep of the differential
@@ -599,4 +599,4 @@ an older commit was repeated on a clone of that commit.
        tied (tail current against its value at 0.9 V); runs O3 and O5 of
        the OTA's design notes
      - tt, ss, ff, ff_hot, schematic
-     - COMMIT
+     - commit ad1064c, whose cell is unchanged since

@@ -422,11 +422,11 @@ The runs that made the figures of this document are listed below.
      - ``signoff run signoff/frontend.toml`` (``values.csv`` and the run
        logs of the openloop, supply and wake benches)
      - tt, ss, ff, ff_hot, schematic
-     - COMMIT
+     - commit e2c51ab
    * - O2
      - ``python3 -m rungm.cli size ota``, ``netlist`` and ``verify ota``
      - tt, ss, ff, ff_hot, schematic
-     - COMMIT
+     - commit e2c51ab
    * - O3
      - ngspice deck outside the repository: the rendered cell in open
        loop with the model header of ``rungm.corners``, DC sweep of the
@@ -434,19 +434,19 @@ The runs that made the figures of this document are listed below.
        common mode read where the differential output is 0, +-0.6, +-0.7
        and +-0.8 V
      - tt, ss, ff, ff_hot, schematic
-     - commit COMMIT
+     - commit ad1064c, whose cell is unchanged since
    * - O4
      - ngspice deck outside the repository: the rendered cell with a
        series AC source between the diode node and the load gates, loop
        gain -v(cmfb) / v(load gates), outputs loaded with 2 pF
      - tt, ss, ff, ff_hot, schematic
-     - commit COMMIT
+     - commit ad1064c, whose cell is unchanged since
    * - O5
      - ngspice deck outside the repository: the rendered cell with both
        inputs on one source swept from 0.4 to 1.4 V in 10 mV, reading
        the drain current of MIP and the outputs
      - tt, ss, ff, ff_hot, schematic
-     - commit COMMIT
+     - commit ad1064c, whose cell is unchanged since
    * - draft runs
      - operating points of hand-sized drafts before ``rungm size ota``
        (single wide mirror devices; fixed-diode cascode bias; four sense

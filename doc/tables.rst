@@ -308,7 +308,7 @@ meanwhile.
      - ``taskset -c 6,7 python3 -m rungm.cli tables``, three times in a
        row, with the times that it prints
      - tt, ss, ff, ff_hot, device decks
-     - commit COMMIT
+     - commit ad1064c
    * - T9
      - ``python3 -m rungm.cli size ota`` on tables of the grid of ten VDS
        points
