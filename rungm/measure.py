@@ -275,13 +275,16 @@ def openloop(path):
                            "to follow it")
 
     # margin() words its refusals for the receptor's loop, so each one an
-    # amplifier can meet is made above in its own terms.  Only a phase lead
-    # past 0 degrees at the crossing is left to it.
+    # amplifier can meet is made above in its own terms.  A phase lead past
+    # 0 degrees at the crossing is left to it, and any other refusal is
+    # passed on as it stands.
     try:
         figure = margin(frequency, gain)
-    except LoopError:
-        raise MeasureError(f"{path}: the amplifier's phase leads past 0 degrees at its unity-gain crossing, "
-                           "so no phase margin is read") from None
+    except LoopError as error:
+        if "not minimum-phase" in str(error):
+            raise MeasureError(f"{path}: the amplifier's phase leads past 0 degrees at its unity-gain crossing, "
+                               "so no phase margin is read") from None
+        raise MeasureError(f"{path}: {error}") from None
     return {
         "gain_db":  float(figure["dc_db"]),
         "ugbw_mhz": float(1e-6 * figure["ugf_hz"]),

@@ -42,15 +42,20 @@ class SizingError(Exception):
     pass
 
 
-def load_sizing(path):
+def read_toml(path, missing=""):
     path = Path(path)
     try:
         with open(path, "rb") as handle:
-            sizing = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise SizingError(f"{path}: sizing file not found") from None
+        raise SizingError(f"{path}: sizing file not found{missing}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
+
+
+def load_sizing(path):
+    path = Path(path)
+    sizing = read_toml(path)
 
     for key in ("pnp", "fet", "ibias_na"):
         if key not in sizing:
@@ -195,13 +200,7 @@ OTA_MATCHED     = (("MIP", "MIN"), ("MCNN", "MCNP"), ("MCPN", "MCPP"), ("MLN", "
 
 def load_ota_sizing(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            sizing = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizingError(f"{path}: sizing file not found; run 'rungm size ota'") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    sizing = read_toml(path, "; run 'rungm size ota'")
 
     for key in sizing:
         if key not in OTA_KEYS:
