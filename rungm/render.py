@@ -211,12 +211,7 @@ def load_ota_sizing(path):
 
     fets, resistors = sizing["fet"], sizing["res"]
     kinds = {name: kind for kind, names in OTA_FETS.items() for name in names}
-    for name in fets:
-        if name not in kinds:
-            raise SizingError(f"{path}: fet {shown(name)} is not a device of the ota cell")
-    missing = [name for name in kinds if name not in fets]
-    if missing:
-        raise SizingError(f"{path}: no entry for fet {' '.join(missing)}")
+    check_ota_names(path, "fet", fets, kinds)
     for name, device in fets.items():
         check_fields(path, f"fet {name}", device, OTA_FET_FIELDS)
         if device["type"] != kinds[name]:
@@ -228,12 +223,7 @@ def load_ota_sizing(path):
                                   f"not a number of at least {FET_LEAST[field]} um")
         check_count(path, f"fet {name}", device["count"])
 
-    for name in resistors:
-        if name not in OTA_RESISTORS:
-            raise SizingError(f"{path}: resistor {shown(name)} is not a device of the ota cell")
-    missing = [name for name in OTA_RESISTORS if name not in resistors]
-    if missing:
-        raise SizingError(f"{path}: no entry for resistor {' '.join(missing)}")
+    check_ota_names(path, "resistor", resistors, OTA_RESISTORS)
     for name, resistor in resistors.items():
         check_fields(path, f"resistor {name}", resistor, OTA_RES_FIELDS)
         if resistor["type"] not in RES_TYPES:
@@ -248,6 +238,15 @@ def load_ota_sizing(path):
         if any(entry != entries[0] for entry in entries):
             raise SizingError(f"{path}: {', '.join(group)} must be sized alike")
     return sizing
+
+
+def check_ota_names(path, kind, entries, names):
+    for name in entries:
+        if name not in names:
+            raise SizingError(f"{path}: {kind} {shown(name)} is not a device of the ota cell")
+    missing = [name for name in names if name not in entries]
+    if missing:
+        raise SizingError(f"{path}: no entry for {kind} {' '.join(missing)}")
 
 
 def check_count(path, label, count):
