@@ -1,10 +1,19 @@
 # ------------------------------------------------------------------
 # Makefile    build, sign-off and tests of the rungm front end
 # ------------------------------------------------------------------
-PYTHON  ?= python3
-RUNGM    = $(PYTHON) -m rungm.cli
-CONFIG   = signoff/frontend.toml
-TOOLS    = ngspice magic netgen klayout signoff
+BASE_PYTHON ?= python3
+VENV         = .venv
+PYTHON       = $(CURDIR)/$(VENV)/bin/python
+RUNGM        = $(PYTHON) -m rungm.cli
+CONFIG       = signoff/frontend.toml
+TOOLS        = ngspice magic netgen klayout signoff
+
+# ngspice runs side by side; empty takes the cores this process may use
+WORKERS     ?=
+WORKERS_ARG  = $(if $(WORKERS),--workers $(WORKERS))
+
+# signoff's benches and faults call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 export PDK ?= sky130A
 
@@ -12,7 +21,7 @@ export PDK ?= sky130A
 timed = t0=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - t0 )) s"; exit $$status
 
-.PHONY: all tools setup netlist layout tables plots check-stack size verify signoff test pytest clean
+.PHONY: all tools setup netlist layout tables plots check-stack size verify signoff test pytest clean distclean
 
 all: check-stack verify signoff
 
@@ -29,8 +38,10 @@ tools:
 # ------------------------------------------------------------------
 # Python package
 # ------------------------------------------------------------------
-# The install is editable, so the rungm command runs this tree.  An
-# install made from another copy of the project is made again here.
+# The package is installed, editable, into a virtual environment of
+# this clone, which reuses the machine's packages and leaves the
+# machine's Python as it was.  An install made from another copy of
+# the project is made again here.
 INSTALLED := $(shell cd / && $(PYTHON) -c 'import os, rungm; print(os.path.realpath(rungm.__path__[0]))' 2>/dev/null)
 ifneq ($(INSTALLED),$(realpath rungm))
 .PHONY: build/.setup
@@ -38,7 +49,10 @@ endif
 
 setup: build/.setup
 
-build/.setup: pyproject.toml | tools
+$(VENV)/bin/python: | tools
+	@$(call timed,venv,$(BASE_PYTHON) -m venv --system-site-packages $(VENV))
+
+build/.setup: pyproject.toml | tools $(VENV)/bin/python
 	@$(call timed,setup,$(PYTHON) -m pip install --quiet --disable-pip-version-check --editable '.[test]')
 	@mkdir -p build && touch $@
 
@@ -60,7 +74,7 @@ ifneq ($(shell $(RUNGM) tables --status >/dev/null 2>&1 && echo complete),comple
 endif
 
 $(TABLES): build/.setup rungm/tables.py rungm/corners.py rungm/spice.py | tools
-	@$(call timed,tables,$(RUNGM) tables)
+	@$(call timed,tables,$(RUNGM) tables $(WORKERS_ARG))
 	@touch $@
 
 tables: $(TABLES)
@@ -69,7 +83,7 @@ plots: tools setup
 	@$(call timed,plots,$(RUNGM) tables --plot)
 
 check-stack: $(TABLES)
-	@$(call timed,check-stack,$(RUNGM) stack --check)
+	@$(call timed,check-stack,$(RUNGM) stack --check $(WORKERS_ARG))
 
 # The OTA's sizing is committed; this makes it again from the tables,
 # with the predictions in build/sizing/ota.json.
@@ -77,7 +91,7 @@ size: $(TABLES)
 	@$(call timed,size,$(RUNGM) size ota)
 
 verify: size netlist
-	@$(call timed,verify,$(RUNGM) verify ota)
+	@$(call timed,verify,$(RUNGM) verify ota $(WORKERS_ARG))
 
 signoff: tools netlist layout $(TABLES)
 	@$(call timed,signoff,signoff run $(CONFIG))
@@ -93,3 +107,7 @@ test: pytest check-stack verify signoff
 
 clean:
 	rm -rf build
+
+# the virtual environment is kept by clean
+distclean: clean
+	rm -rf $(VENV)
