@@ -35,15 +35,36 @@ On a fresh machine, from the project's root:
 Both stop first, with one line, when a tool of section 2 is not on PATH,
 PDK_ROOT is not set or the kit is missing. Both print the elapsed time of
 each stage, so the last line of `make` is `stage signoff: N s`, and the
-verdict of `signoff run` is the line above it. `.ci/run` calls
-`make test` and prints `signoff/pending`.
+verdict of `signoff run` is the line above it. `make` exits 0 on
+`SIGNOFF PASS` and `SIGNOFF OPEN`, and non-zero on `SIGNOFF FAIL` and
+`SIGNOFF ERROR`. `.ci/run` calls `make test`, and after the verdict it
+prints `signoff/pending` and its own total time and exit status.
 
-The package is installed in editable form, so the `rungm` command runs
-the code of this tree, and `rungm --version` names the folder it runs
-from. An install made from another copy of the project is made again by
-the next `make`. The tables are made again when their sweeps change and
-when a table file is missing or cut (`rungm tables --status` lists such
-files). pip builds the package outside `build/`.
+The figures of the last sign-off run are kept under
+`build/signoff/frontend/`: `spec/table.md` gives every row with its worst
+corner and status, `spec/values.csv` every figure at every corner, and
+`report.json` the whole verdict. Each bench's decks and logs lie beside
+them.
+
+The package is installed, in editable form, into a virtual environment
+of the clone, `.venv`, made with `--system-site-packages` so that the
+packages already on the machine are reused. The machine's own Python is
+left as it was, and two clones on one machine do not repoint each
+other's `rungm`. Every goal runs through `.venv`, and `make` puts
+`.venv/bin` first on PATH for `signoff`, whose benches call `python3`.
+Outside `make`, the command is `.venv/bin/rungm`, or `rungm` after
+`. .venv/bin/activate`. `rungm --version` names the folder it runs from.
+An install made from another copy of the project is made again by the
+next `make`, and `make distclean` removes `.venv` with `build/`. The
+tables are made again when their sweeps change and when a table file is
+missing or cut (`rungm tables --status` lists such files). pip builds the
+package outside `build/`.
+
+`rungm tables`, `rungm stack --check` and `rungm verify ota` run their
+ngspice processes side by side, each in its own run folder. `--workers N`
+sets how many. The default is the number of cores that the process may
+use (`os.sched_getaffinity`), and make passes `WORKERS=N` on, as in
+`make test WORKERS=2`.
 
 The stages can also be run one at a time, as `rungm` commands or make
 targets, listed below.
@@ -58,14 +79,32 @@ targets, listed below.
 | `rungm stack` | | the feedback-stack model from the tables at every corner |
 | `rungm stack --check` | `check-stack` | the model against ngspice at 10 pA, 1 nA and 100 nA, failing past 2% of V2 |
 | `rungm size ota` | `size` | sizes the OTA from the tables, writes `sizing/ota.toml` and the predictions at every corner into `build/sizing/ota.json` |
-| `rungm verify ota` | `verify` | the OTA's predicted gain, unity-gain frequency and active current against its schematic benches at every corner, failing past 20% |
+| `rungm verify ota` | `verify` | the OTA's predictions against its schematic benches at every corner, as set out below |
 
 `netlist` and `layout` stop with one line on a sizing file that holds an
 unknown key or device, a size or bias that is not a positive number, or a
 pnp other than the kit's pnp_05v5 W0p68L0p68 and W3p40L3p40. `netlist`
 also stops on an OTA sizing whose matched halves differ.
 `--corner` limits `tables` and `stack` to one corner and can be repeated.
-`python3 -m rungm.benchmark` times the tables as `rungm tables` runs them
+`rungm verify ota` compares each figure of `build/sizing/ota.json` with
+an own ngspice run of the schematic at the same corner, as listed below.
+It prints one line a figure and corner, and `verify ota: PASS` only when
+all of them agree.
+
+| figure | simulated by | agrees when |
+|--------|--------------|-------------|
+| DC gain | openloop bench, `gain_db` | the ratio of the linear gains lies within 0.8 to 1.2 |
+| unity-gain frequency | openloop bench, `ugbw_mhz` | the ratio lies within 0.8 to 1.2 |
+| active current | supply bench, `i_active_ua` | the ratio lies within 0.8 to 1.2 |
+| gm of one input device | swing bench, operating point | the ratio lies within 0.8 to 1.2 |
+| output swing per side | swing bench, DC sweep of the differential input | the prediction lies from 10% below to 30% above the simulation |
+
+The predicted swing is the cascodes' saturation edge, and the simulated
+one the output at which the incremental gain has fallen by 6 dB, the
+lesser of the two sides. The gain falls before the edge, so the band
+is not centred.
+
+`.venv/bin/python -m rungm.benchmark` times the tables as `rungm tables` runs them
 against one ngspice process a sweep. It is not part of `make test`.
 
 ## 2. Tools
@@ -93,8 +132,9 @@ project's folder. In a clone without that folder beside it the check
 reports that nothing was compared, and it is then not applicable.
 
 The Python package imports numpy, scipy, pandas, matplotlib and jinja2,
-and its tests use pytest. All of them are installed from PyPI, so none
-needs a stand-in.
+and its tests use pytest. The virtual environment takes them from the
+machine's Python where it has them, and pip installs any that it lacks
+from PyPI, so none needs a stand-in.
 
 ## 3. Layout of the repository
 
