@@ -80,7 +80,7 @@ $(TABLES): build/.setup rungm/tables.py rungm/corners.py rungm/spice.py | tools
 tables: $(TABLES)
 
 plots: tools setup
-	@$(call timed,plots,$(RUNGM) tables --plot)
+	@$(call timed,plots,$(RUNGM) tables --plot $(WORKERS_ARG))
 
 check-stack: $(TABLES)
 	@$(call timed,check-stack,$(RUNGM) stack --check $(WORKERS_ARG))

@@ -18,21 +18,7 @@ CELLS        = ["receptor", "ota"]
 LAYOUT_CELLS = ["receptor"]
 BENCHES      = ["transfer", "kick", "loop", "startup", "openloop", "supply", "wake", "swing"]
 
-# OTA benches: reset level, load per side, AC sweep, the wake run and
-# the swing sweep.
-# The wake run's operating point starts from the running reference
-# (nodeset on its gates, near their value at every corner).
-OTA_BENCH = {
-    "vcm":            0.9,
-    "load_pf":        2,
-    "openloop_sweep": "dec 20 1 10g",
-    "wake_edge_us":   1,
-    "wake_stop_us":   6,
-    "wake_band":      0.1,
-    "wake_nodeset":   {"nb": 0.6, "pb": 0.7},
-    "swing_limit_mv": 5,
-    "swing_step_uv":  1,
-}
+WORKERS_HELP = "ngspice runs at a time, one corner each; default the cores this process may use"
 
 
 def sizing_context(root):
@@ -54,7 +40,7 @@ def netlist(root, build):
     context["read_periods"] = kick.READ_PERIODS
     context["floor_factor"] = kick.FLOOR_FACTOR
     context["ota"] = render.load_ota_sizing(Path(root) / "sizing" / "ota.toml")
-    context.update(OTA_BENCH)
+    context.update(render.OTA_BENCH)
     written = []
     for cell in CELLS:
         written.append(render.render(f"cells/{cell}.spice.j2", build / "cells" / f"{cell}.spice", root, **context))
@@ -102,9 +88,25 @@ def layout(root, build):
     return written
 
 
-def build_tables(root, build, corner_names, plot):
+def print_workers(workers):
+    print(f"rungm: {workers} corner{'' if workers == 1 else 's'} at a time")
+
+
+def positive_count(text):
+    """argparse type of --workers."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is not a positive number of workers")
+    return value
+
+
+def build_tables(root, build, corner_names, plot, workers):
     start = time.monotonic()
-    seconds = tables.build(build / "tables", build / "tables" / "run", corner_names)
+    print_workers(workers)
+    seconds = tables.build(build / "tables", build / "tables" / "run", corner_names, workers)
     for corner, spent in seconds.items():
         print(f"rungm: tables at {corner} in {spent:.1f} s")
     print(f"rungm: tables of {', '.join(seconds)} in {time.monotonic() - start:.1f} s")
@@ -150,7 +152,7 @@ def receptor_netlist(root, build):
     return render.render("cells/receptor.spice.j2", build / "stack" / "receptor.spice", root, **sizing_context(root))
 
 
-def stack_model(root, build, corner_names, run_check):
+def stack_model(root, build, corner_names, run_check, workers):
     sizing = render.load_sizing(root / "sizing" / "receptor.toml")
     lower, upper = stack.sizes(sizing)
     table = tables.Tables(build / "tables", corner_names)
@@ -169,7 +171,9 @@ def stack_model(root, build, corner_names, run_check):
         return True
 
     netlist = receptor_netlist(root, build).read_text()
-    (judged, worst), _ = stack.check(table, sizing, netlist, build / "stack" / "check", corner_names)
+    print_workers(workers)
+    (judged, worst), _ = stack.check(table, sizing, netlist, build / "stack" / "check", corner_names,
+                                     workers=workers)
     for line in stack.report(judged, worst):
         print(line)
     passed = not any(row["fails"] for row in judged)
@@ -190,19 +194,24 @@ def main(argv=None):
     table_command.add_argument("--plot", action="store_true", help="also write plots into build/plots")
     table_command.add_argument("--status", action="store_true",
                                help="list missing or cut tables and build nothing; exit 1 if any")
+    table_command.add_argument("--workers", type=positive_count, metavar="N", help=WORKERS_HELP)
     stack_command = commands.add_parser("stack", help="feedback-stack model with body effect")
     stack_command.add_argument("--corner", action="append", help="one corner (repeatable); default all")
     stack_command.add_argument("--check", action="store_true", help="compare V2 with ngspice at three currents")
+    stack_command.add_argument("--workers", type=positive_count, metavar="N", help=WORKERS_HELP)
     size_command = commands.add_parser("size", help="size a block from the tables and write its predictions")
     size_command.add_argument("block", choices=["ota"])
     verify_command = commands.add_parser("verify", help="predictions against own ngspice runs at every corner")
     verify_command.add_argument("block", choices=["ota"])
     verify_command.add_argument("--corner", action="append", help="one corner (repeatable); default all")
+    verify_command.add_argument("--workers", type=positive_count, metavar="N", help=WORKERS_HELP)
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root).resolve()
     build = root / "build"
-    corner_names = getattr(arguments, "corner", None) or list(corners.CORNERS)
+    corner_names = list(dict.fromkeys(getattr(arguments, "corner", None) or corners.CORNERS))
+    requested = getattr(arguments, "workers", None)
+    workers = tables.worker_count(len(corner_names), requested)
     try:
         for corner in corner_names:
             corners.check(corner)
@@ -213,15 +222,20 @@ def main(argv=None):
         elif arguments.command == "tables" and arguments.status:
             if arguments.plot:
                 raise RuntimeError("--status builds nothing, so it takes no --plot")
+            if requested is not None:
+                raise RuntimeError("--status builds nothing, so it takes no --workers")
             return 0 if table_status(build, corner_names) else 1
         elif arguments.command == "tables":
-            written = build_tables(root, build, corner_names, arguments.plot)
+            written = build_tables(root, build, corner_names, arguments.plot, workers)
         elif arguments.command == "size":
             written = ota.run(root, build)
         elif arguments.command == "verify":
-            return 0 if verify.ota(root, build, corner_names) else 1
+            print_workers(workers)
+            return 0 if verify.ota(root, build, corner_names, workers) else 1
         else:
-            return 0 if stack_model(root, build, corner_names, arguments.check) else 1
+            if requested is not None and not arguments.check:
+                raise RuntimeError("--workers sets the ngspice runs of --check, so it needs --check")
+            return 0 if stack_model(root, build, corner_names, arguments.check, workers) else 1
     except jinja2.TemplateError as error:
         print(f"rungm: template error: {error}", file=sys.stderr)
         return 1

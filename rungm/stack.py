@@ -5,7 +5,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from rungm import corners, loop, spice
+from rungm import corners, loop, spice, tables
 
 # lower device: mid to VSS; upper device: OUT to mid, body on VSS
 LOWER = "MN1"
@@ -166,7 +166,7 @@ def report(judged, worst, limit=LIMIT):
     return lines
 
 
-def check(tables, sizing, netlist, run_root, corner_names, currents=CHECK_CURRENTS):
+def check(table, sizing, netlist, run_root, corner_names, currents=CHECK_CURRENTS, workers=None):
     """Model against an ngspice run of the netlisted stack at every corner."""
     if not corner_names:
         raise StackError("no corner to check")
@@ -175,13 +175,20 @@ def check(tables, sizing, netlist, run_root, corner_names, currents=CHECK_CURREN
     for corner in corner_names:
         corners.check(corner)
 
-    with ThreadPoolExecutor(max_workers=len(corner_names)) as pool:
+    # Each corner runs in its own folder, so a corner named twice would
+    # have two runs writing one folder.
+    repeated = sorted({corner for corner in corner_names if corner_names.count(corner) > 1})
+    if repeated:
+        raise StackError(f"corner {', '.join(repeated)} named more than once")
+
+    workers = tables.worker_count(len(corner_names), workers)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {corner: pool.submit(simulate, corner, lines, Path(run_root) / corner, currents) for corner in corner_names}
         simulated = {corner: job.result() for corner, job in jobs.items()}
 
     rows = []
     for corner in corner_names:
         for label, current in currents:
-            _, model = voltages(tables, corner, lower, upper, current)
+            _, model = voltages(table, corner, lower, upper, current)
             rows.append({"corner": corner, "current": current, "model": model, "simulated": simulated[corner][label][1]})
     return compare(rows), simulated

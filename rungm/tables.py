@@ -2,6 +2,7 @@
 # tables.py    device tables from ngspice at the sign-off corners
 # ------------------------------------------------------------------
 import math
+import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -44,6 +45,9 @@ KELVIN      = 273.15
 
 # Binned models: a lookup must name a swept geometry exactly.
 GEOMETRY_TOLERANCE = 1e-9
+
+# table rows start below the row count and the column names
+FIRST_ROW_LINE = 3
 
 
 class TableError(Exception):
@@ -268,6 +272,18 @@ def pnp_frame(corner, data):
 
 
 # ------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------
+def worker_count(jobs, requested=None):
+    """Concurrent ngspice runs: as requested or one a usable core, and no more than the jobs."""
+    if requested is None:
+        requested = len(os.sched_getaffinity(0))
+    if isinstance(requested, bool) or not isinstance(requested, int) or requested < 1:
+        raise ValueError(f"worker count {requested!r} is not a positive whole number")
+    return max(1, min(requested, jobs))
+
+
+# ------------------------------------------------------------------
 # Building
 # ------------------------------------------------------------------
 def fet_path(folder, corner):
@@ -332,7 +348,14 @@ def build(folder, run_root, corner_names=None, workers=None):
     corner_names = list(corner_names or corners.CORNERS)
     for corner in corner_names:
         corner_settings(corner)
-    workers = workers or len(corner_names)
+
+    # Each corner runs in its own folder, so a corner named twice would
+    # have two runs writing one folder.
+    repeated = sorted({corner for corner in corner_names if corner_names.count(corner) > 1})
+    if repeated:
+        raise TableError(f"corner {', '.join(repeated)} named more than once")
+
+    workers = worker_count(len(corner_names), workers)
     with ProcessPoolExecutor(max_workers=workers) as pool:
         jobs = {corner: pool.submit(build_corner, corner, folder, Path(run_root) / corner) for corner in corner_names}
         return {corner: job.result() for corner, job in jobs.items()}
@@ -341,7 +364,7 @@ def build(folder, run_root, corner_names=None, workers=None):
 # ------------------------------------------------------------------
 # Loading
 # ------------------------------------------------------------------
-def read_csv(path, columns):
+def read_csv(path, columns, corner):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no table; run 'rungm tables' first")
@@ -359,16 +382,33 @@ def read_csv(path, columns):
             raise TableError(f"{path}: not a rungm table (first line '{first.strip()}')")
         expected = int(words[3])
         try:
-            frame = pd.read_csv(handle)
+            # Blank lines are kept as rows, so that line numbers hold.
+            frame = pd.read_csv(handle, skip_blank_lines=False)
         except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
             raise TableError(f"{path}: unreadable table ({error})") from None
     if tuple(frame.columns) != tuple(columns):
         raise TableError(f"{path}: columns {', '.join(frame.columns)} are not the table's")
     if len(frame) != expected:
         raise TableError(f"{path}: {len(frame)} rows where the table holds {expected}; the file is cut")
+
+    # corner label of every row
+    labels = frame["corner"].astype(str).to_numpy()
+    wrong = np.flatnonzero(labels != corner)
+    if wrong.size:
+        raise TableError(f"{path}, line {wrong[0] + FIRST_ROW_LINE}: a row of corner '{labels[wrong[0]]}' "
+                         f"in the table of {corner}")
+
     numbers = frame.select_dtypes(include="number")
     if numbers.shape[1] != len(columns) - (3 if "sweep" in columns else 2) or not np.all(np.isfinite(numbers.to_numpy())):
         raise TableError(f"{path}: a figure is missing or not a number")
+
+    # temperature of every row
+    _, temperature = corner_settings(corner)
+    temperatures = frame["temp"].to_numpy()
+    wrong = np.flatnonzero(np.abs(temperatures - temperature) > 1e-6)
+    if wrong.size:
+        raise TableError(f"{path}, line {wrong[0] + FIRST_ROW_LINE}: a row at {temperatures[wrong[0]]:g} C "
+                         f"in the table of {corner}, which is at {temperature:g} C")
     return frame
 
 
@@ -379,7 +419,7 @@ def problems(folder, corner_names=None):
         corner_settings(corner)
         for path, columns in ((fet_path(folder, corner), FET_COLUMNS), (pnp_path(folder, corner), PNP_COLUMNS)):
             try:
-                read_csv(path, columns)
+                read_csv(path, columns, corner)
             except TableError as error:
                 found.append(str(error))
     return found
@@ -394,8 +434,8 @@ class Tables:
         self.pnps = {}
         for corner in corner_names or corners.CORNERS:
             corner_settings(corner)
-            self.fets[corner] = read_csv(fet_path(folder, corner), FET_COLUMNS)
-            self.pnps[corner] = read_csv(pnp_path(folder, corner), PNP_COLUMNS)
+            self.fets[corner] = read_csv(fet_path(folder, corner), FET_COLUMNS, corner)
+            self.pnps[corner] = read_csv(pnp_path(folder, corner), PNP_COLUMNS, corner)
         self.cache = {}
 
     def fet_rows(self, corner, device, w, l, sweep):

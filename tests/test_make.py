@@ -46,6 +46,42 @@ def test_version_names_the_package_folder(tmp_path):
     assert result.stdout == f"rungm {project_version()} ({package.resolve()})\n"
 
 
+def machine_rungm():
+    """Folder of the rungm that the machine's Python imports, or its error."""
+    base = os.environ.get("BASE_PYTHON", "python3")
+    path = os.pathsep.join(folder for folder in os.environ["PATH"].split(os.pathsep)
+                           if Path(folder).resolve() != Path(sys.executable).parent.resolve())
+    result = subprocess.run([base, "-c", "import os, rungm; print(os.path.realpath(rungm.__path__[0]))"],
+                            cwd="/", env={**os.environ, "PATH": path}, capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout.strip()
+
+
+def command_folder(command):
+    result = subprocess.run([str(command), "--version"], cwd="/", capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return re.fullmatch(r"rungm \S+ \((.+)\)\n", result.stdout).group(1)
+
+
+def test_setup_in_a_second_clone_leaves_the_others_alone(tmp_path):
+    this_command = shutil.which("rungm")
+    assert this_command is not None
+    this_before = command_folder(this_command)
+    machine_before = machine_rungm()
+
+    clone = tmp_path / "second"
+    clone.mkdir()
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy(ROOT / name, clone / name)
+    shutil.copytree(ROOT / "rungm", clone / "rungm", ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run([MAKE, "--no-print-directory", "-C", str(clone), "setup"],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    assert command_folder(clone / ".venv" / "bin" / "rungm") == str((clone / "rungm").resolve())
+    assert command_folder(this_command) == this_before
+    assert machine_rungm() == machine_before
+
+
 def test_package_build_stays_out_of_the_flow_folder():
     left = [path.name for path in (ROOT / "build").glob("*") if path.name == "lib" or path.name.startswith("bdist.")]
     assert left == []
@@ -111,7 +147,7 @@ def test_the_tool_check_comes_first(goal):
 # ------------------------------------------------------------------
 def write_table(path, columns, corner):
     """A one-row table in the form rungm writes, which the reader accepts."""
-    words = {"corner": corner, "device": "nfet", "sweep": "grid"}
+    words = {"corner": corner, "temp": f"{corners.CORNERS[corner][1]}", "device": "nfet", "sweep": "grid"}
     row = [words.get(column, "1") for column in columns]
     path.write_text(f"# rungm tables: 1 rows\n{','.join(columns)}\n{','.join(row)}\n")
 
@@ -136,7 +172,10 @@ def project(tmp_path):
 def planned(project):
     """The table command that a dry run of make tables would run, if any."""
     installed = (project / "rungm").resolve()
-    result = subprocess.run([MAKE, "--no-print-directory", "-n", "-C", str(project), "tables", f"INSTALLED={installed}"],
+
+    # the copy has no virtual environment of its own, so this one stands in
+    result = subprocess.run([MAKE, "--no-print-directory", "-n", "-C", str(project), "tables", f"INSTALLED={installed}",
+                             f"PYTHON={sys.executable}"],
                             cwd=project, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     return [line for line in result.stdout.splitlines() if "-m rungm.cli tables" in line]

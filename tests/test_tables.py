@@ -2,6 +2,7 @@
 # test_tables.py    device tables against single ngspice runs
 # ------------------------------------------------------------------
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -283,6 +284,88 @@ def test_wrong_first_line(folder, tmp_path):
 def test_missing_column(folder, tmp_path):
     with pytest.raises(tables.TableError, match="columns .* are not the table's"):
         load_damaged(folder, tmp_path, "fet", lambda text: drop_column(text, "cgg"))
+
+
+# ------------------------------------------------------------------
+# Corner and temperature of each row
+# ------------------------------------------------------------------
+def last_line(folder, kind):
+    return len((folder / f"{kind}_tt.csv").read_text().splitlines())
+
+
+def label_message(kind, line, label):
+    return re.escape(f"{kind}_tt.csv, line {line}: a row of corner '{label}' in the table of tt")
+
+
+@pytest.mark.parametrize("row", [2, 100, -1], ids=["first-row", "middle", "last-row"])
+@pytest.mark.parametrize("label", ["nokit", "ss"])
+@pytest.mark.parametrize("kind", ["fet", "pnp"])
+def test_row_of_another_corner(folder, tmp_path, kind, label, row):
+    # row indexes the file's lines, so the first row is line 3
+    line = row + 1 if row >= 0 else last_line(folder, kind)
+    with pytest.raises(tables.TableError, match=label_message(kind, line, label)):
+        load_damaged(folder, tmp_path, kind, lambda text: replace_field(text, "corner", label, row))
+
+
+def test_first_row_of_another_corner_is_named(folder, tmp_path):
+    def edit(text):
+        return replace_field(replace_field(text, "corner", "ss", 70), "corner", "nokit", 40)
+
+    with pytest.raises(tables.TableError, match=label_message("fet", 41, "nokit")):
+        load_damaged(folder, tmp_path, "fet", edit)
+
+
+@pytest.mark.parametrize("value", ["85", "27.001", "26.999"])
+@pytest.mark.parametrize("kind", ["fet", "pnp"])
+def test_row_at_another_temperature(folder, tmp_path, kind, value):
+    message = f"{kind}_tt.csv, line 101: a row at {float(value):g} C in the table of tt, which is at 27 C"
+    with pytest.raises(tables.TableError, match=re.escape(message)):
+        load_damaged(folder, tmp_path, kind, lambda text: replace_field(text, "temp", value))
+
+
+def test_row_at_the_corner_temperature_loads(folder, tmp_path):
+    table = load_damaged(folder, tmp_path, "fet", lambda text: replace_field(text, "temp", "27.0"))
+    assert set(table.fets["tt"].temp) == {27.0}
+
+
+def test_inserted_blank_line_fails(folder, tmp_path):
+    def insert_blank(text):
+        lines = text.splitlines(keepends=True)
+        return "".join(lines[:100] + ["\n"] + lines[100:])
+
+    with pytest.raises(tables.TableError, match="fet_tt.csv: .* rows where the table holds"):
+        load_damaged(folder, tmp_path, "fet", insert_blank)
+
+
+def copy_with_label(folder, project, kind, label):
+    """Tables of tt under project/build/tables, one row of the kind's file labelled as another corner."""
+    target = project / "build" / "tables"
+    target.mkdir(parents=True)
+    for name in ("fet_tt.csv", "pnp_tt.csv"):
+        shutil.copy(folder / name, target / name)
+    path = target / f"{kind}_tt.csv"
+    path.write_text(replace_field(path.read_text(), "corner", label))
+    return path
+
+
+def rungm(project, *arguments):
+    return subprocess.run([sys.executable, "-m", "rungm.cli", "--root", str(project), *arguments],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_stack_command_refuses_a_row_of_another_corner(folder, tmp_path):
+    shutil.copytree(ROOT / "sizing", tmp_path / "sizing")
+    path = copy_with_label(folder, tmp_path, "fet", "nokit")
+    result = rungm(tmp_path, "stack", "--corner", "tt")
+    assert result.returncode == 1
+    assert result.stderr == f"rungm: {path}, line 101: a row of corner 'nokit' in the table of tt\n"
+
+
+def test_status_names_a_row_of_another_corner(folder, tmp_path):
+    path = copy_with_label(folder, tmp_path, "pnp", "ss")
+    result = rungm(tmp_path, "tables", "--status", "--corner", "tt")
+    assert result.returncode == 1
+    assert result.stdout == f"rungm: {path}, line 101: a row of corner 'ss' in the table of tt\n"
 
 
 # ------------------------------------------------------------------
