@@ -17,6 +17,29 @@ MIM   = "c.xdut.x{name}.c1"
 FREQUENCY = np.logspace(-3, 9, 12 * loop.PER_DECADE + 1)
 
 
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Photocurrent
+# ------------------------------------------------------------------
+def check_current(current):
+    """Refuses a photocurrent that the model cannot describe.
+
+    With no light the loop gain stays below unity and the base zero sits
+    at 0 Hz, so the model has no crossing to give.  The loop bench reads
+    that dark loop as its peak gain instead.
+    """
+    if not math.isfinite(current):
+        raise ModelError(f"photocurrent {current:g} A is not a finite number")
+    if current < 0:
+        raise ModelError(f"photocurrent {current:g} A is negative, and the photodiode only draws current from PHOTO")
+    if current == 0:
+        raise ModelError("photocurrent 0 A leaves the loop without a crossing or a base zero, "
+                         "so the model needs a photocurrent above zero")
+
+
 # ------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------
@@ -112,6 +135,7 @@ def loop_gain(frequency, element):
 
 
 def predict(cell_text, sizing, corner, current, folder, ibias_na):
+    check_current(current)
     point = operating_point(cell_text, sizing, corner, current, folder, ibias_na)
     element = elements(point, sizing)
     figure = loop.margin(FREQUENCY, loop_gain(FREQUENCY, element))
@@ -129,6 +153,8 @@ def main(argv=None):
     parser.add_argument("currents", nargs="*", type=float, default=[1e-12, 1e-9, 1e-7])
     arguments = parser.parse_args(argv)
     try:
+        for current in arguments.currents:
+            check_current(current)
         sizing = render.load_sizing(arguments.sizing)
         cell_text = Path(arguments.cell).read_text()
         for current in arguments.currents:
@@ -136,7 +162,7 @@ def main(argv=None):
             element, figure, zero = predict(cell_text, sizing, arguments.corner, current, folder, sizing["ibias_na"])
             print(f"{arguments.corner} {current:g} A: ugf {figure['ugf_hz']:.4g} Hz, pm {figure['pm_deg']:.1f} deg, "
                   f"base zero {zero:.4g} Hz, " + ", ".join(f"{key} {value:.4g}" for key, value in element.items()))
-    except (loop.LoopError, spice.SpiceError, corners.CornerError, render.SizingError, OSError) as error:
+    except (ModelError, loop.LoopError, spice.SpiceError, corners.CornerError, render.SizingError, OSError) as error:
         print(f"loopmodel: {error}", file=sys.stderr)
         return 1
     return 0

@@ -394,7 +394,8 @@ def write_conditions(folder, seconds, dark=None):
 
     Each loop is 1e4 / ((1 + s/p1)(1 + s/p2)) with p1 = 100 Hz and the
     second pole p2 = 1 / (2 pi Zo CL) set by the output resistance.
-    With dark given as a gain, the dark loop is that gain flat.
+    With dark given as a gain, or a gain at each point, the dark loop is
+    that gain.
     """
     load_farad = 1e-12
     expected = {}
@@ -441,6 +442,44 @@ def test_dark_loop_below_unity_is_its_own_figure(tmp_path, gain, peak_db):
     assert figures["peak_dark_db"] == pytest.approx(peak_db, abs=0.01)
     assert "pm_dark_deg" not in figures
     assert figures["pm_min_deg"] == pytest.approx(exact_margin(1e4, [100.0, 2e6])[1], abs=0.5)
+
+
+# Gains of 0.5 at their largest: a pole at 1 kHz, largest at the lowest
+# point, a band-pass with Q = 1 centred on the 1 kHz point, and a
+# high-pass from 1 Hz, largest at the last point.  Each peaks at
+# 20 log10(0.5) = -6.0206 dB, and the band-pass stands 120 dB lower at
+# 1 mHz.
+def band_pass(peak, centre_hz=1e3, frequency=FREQUENCY):
+    ratio = 1j * np.asarray(frequency) / centre_hz
+    return peak * ratio / (1 + ratio + ratio ** 2)
+
+
+SHAPES = {
+    "low":  lambda: response(0.5, [1e3]),
+    "band": lambda: band_pass(0.5),
+    "high": lambda: 0.5 * (1j * FREQUENCY) / (1 + 1j * FREQUENCY),
+}
+
+
+@pytest.mark.parametrize("shape", SHAPES)
+def test_peak_gain_is_the_largest_over_the_sweep(shape):
+    assert loop.peak_gain(FREQUENCY, SHAPES[shape]()) == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("peak, expected", [(0.999, -0.00869), (1.001, None)])
+def test_band_pass_peak_near_unity(peak, expected):
+    if expected is None:
+        assert loop.peak_gain(FREQUENCY, band_pass(peak)) is None
+    else:
+        assert loop.peak_gain(FREQUENCY, band_pass(peak)) == pytest.approx(expected, abs=1e-5)
+
+
+@pytest.mark.parametrize("shape", ["band", "high"])
+def test_dark_loop_peak_past_the_lowest_point(tmp_path, shape):
+    write_conditions(tmp_path, {suffix: 2e6 for suffix in SUFFIXES}, dark=SHAPES[shape]())
+    figures = loop.figures(tmp_path, 27.0)
+    assert figures["peak_dark_db"] == pytest.approx(-6.0206, abs=1e-4)
+    assert "pm_dark_deg" not in figures
 
 
 def test_dark_loop_above_unity_must_cross(tmp_path):

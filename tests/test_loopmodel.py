@@ -2,11 +2,16 @@
 # test_loopmodel.py    hand model of the receptor loop
 # ------------------------------------------------------------------
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rungm import loop, loopmodel, render, spice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def simple_loop(**changes):
@@ -93,3 +98,55 @@ def test_model_runs_on_the_schematic(schematic, tmp_path):
     assert 5 < element["beta"] < 30
     assert np.isfinite(figure["pm_deg"])
     assert zero > 0
+
+
+# ------------------------------------------------------------------
+# Photocurrent
+# ------------------------------------------------------------------
+REFUSED = [
+    (-1e-9,     "photocurrent -1e-09 A is negative"),
+    (-1e-18,    "photocurrent -1e-18 A is negative"),
+    (0.0,       "photocurrent 0 A leaves the loop without a crossing or a base zero"),
+    (math.nan,  "photocurrent nan A is not a finite number"),
+    (math.inf,  "photocurrent inf A is not a finite number"),
+    (-math.inf, "photocurrent -inf A is not a finite number"),
+]
+
+
+@pytest.mark.parametrize("current, message", REFUSED)
+def test_model_refuses_a_photocurrent(schematic, tmp_path, current, message):
+    sizing, cell = schematic
+    with pytest.raises(loopmodel.ModelError, match=message):
+        loopmodel.predict(cell, sizing, "tt", current, tmp_path / "op", sizing["ibias_na"])
+    assert not (tmp_path / "op").exists()
+
+
+def test_smallest_photocurrent_is_taken():
+    loopmodel.check_current(1e-18)
+
+
+def command_arguments(project, folder):
+    return ["--cell", str(project / "build" / "cells" / "receptor.spice"),
+            "--sizing", str(project / "sizing" / "receptor.toml"), "--dir", str(folder)]
+
+
+# A good photocurrent ahead of the bad one is not run either.
+@pytest.mark.parametrize("current, message", REFUSED)
+def test_command_refuses_a_photocurrent(rendered_project, tmp_path, capsys, current, message):
+    argv = command_arguments(rendered_project, tmp_path / "runs") + ["--", "1e-9", f"{current:g}"]
+    assert loopmodel.main(argv) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith(f"loopmodel: {message}")
+    assert len(printed.err.splitlines()) == 1
+    assert not (tmp_path / "runs").exists()
+
+
+def test_command_line_refuses_a_negative_photocurrent(rendered_project, tmp_path):
+    done = subprocess.run([sys.executable, "-m", "rungm.loopmodel",
+                           *command_arguments(rendered_project, tmp_path / "runs"), "--", "-1e-9"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert done.stderr == ("loopmodel: photocurrent -1e-09 A is negative, "
+                           "and the photodiode only draws current from PHOTO\n")

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_measure.py    transfer line fit
+# test_measure.py    transfer line fit and step overshoot
 # ------------------------------------------------------------------
 import importlib.util
 import subprocess
@@ -217,6 +217,42 @@ def test_comments_alone_are_no_data(tmp_path):
     path.write_text("* nothing\n# but comments\n")
     with pytest.raises(measure.MeasureError, match="no data"):
         measure.transfer(path)
+
+
+# ------------------------------------------------------------------
+# step overshoot
+# ------------------------------------------------------------------
+# a run from 0 to 170 us in 0.1 us with the step at 20 us, so the last
+# tenth starts at 155 us and the last half at 95 us
+STEP_TIME  = 20e-6
+STEP_TIMES = np.arange(1701) * 1e-7
+RUN_HEADER = " time            v(out)         "
+
+# Up 10% past the step at 30 us, back to 0.95 at 40 us, and still
+# creeping until it reaches the step at 155 us.  The last half would
+# average 0.9896 of the step and read 11.16%.
+SETTLES_LATE = [(0, 0), (20, 0), (30, 1.1), (40, 0.95), (155, 1.0), (170, 1.0)]
+
+# Settled at 10 us from a start 1.25 steps low, so the first point would
+# make a step of 2.25 and read 4.44%.
+SETTLES_IN   = [(0, -1.25), (10, 0), (20, 0), (30, 1.1), (40, 1.0), (170, 1.0)]
+
+
+def write_step(path, knots, size):
+    """OUT at 0.5 V plus size times a piecewise-linear shape, knots in us and shares of the step."""
+    at, share = zip(*knots)
+    volts = 0.5 + size * np.interp(STEP_TIMES, 1e-6 * np.array(at), share)
+    rows = [f" {time:.8e}  {volt:.8e} " for time, volt in zip(STEP_TIMES, volts)]
+    path.write_text("\n".join([RUN_HEADER, *rows]) + "\n")
+    return path
+
+
+# 1.1 steps at the peak over a settled level of exactly one step
+@pytest.mark.parametrize("knots", [SETTLES_LATE, SETTLES_IN], ids=["settles_late", "settles_in"])
+@pytest.mark.parametrize("size", [8e-3, -8e-3])
+def test_overshoot_by_hand(tmp_path, knots, size):
+    path = write_step(tmp_path / "kick_step_1n.dat", knots, size)
+    assert measure.overshoot(path, STEP_TIME) == pytest.approx(10.0, abs=1e-3)
 
 
 # ------------------------------------------------------------------

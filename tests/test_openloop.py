@@ -260,6 +260,39 @@ def test_gain_at_or_below_unity_fails(tmp_path, level):
         measure.openloop(path)
 
 
+def unity_at_the_first_point(path):
+    """Rewrites the first point as outp = 0.5 and outn = -0.5, a gain of exactly 1."""
+    lines = path.read_text().splitlines()
+    lines[1] = " 1.00000000e+00  5.00000000e-01  0.00000000e+00 -5.00000000e-01  0.00000000e+00 "
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Exactly 1 at 1 Hz, then a pole at 1 kHz takes it down, or a zero at
+# 10 Hz lifts it to 1000 before poles at 10 kHz and 1 MHz bring it
+# through unity near 1 GHz.
+@pytest.mark.parametrize("poles, zeros", [([1e3], []), ([1e4, 1e6], [10.0])])
+def test_gain_of_exactly_unity_at_the_first_point_fails(tmp_path, poles, zeros):
+    frequency = sweep()
+    path = write(tmp_path / "openloop.dat", frequency, response(frequency, 1.0, poles, zeros))
+    with pytest.raises(measure.MeasureError, match=r"openloop.dat: the amplifier's gain is 1 at 1 Hz, not above unity"):
+        measure.openloop(unity_at_the_first_point(path))
+
+
+def test_gain_just_above_unity(tmp_path):
+    # A0 = 1.001 and a pole at 1 MHz cross unity at fp sqrt(A0^2 - 1) =
+    # 44.73 kHz, where the phase is -atan(0.04473) = -2.561 degrees.  So
+    # low on the pole log|H| bends 4.6 times faster than it falls, a bound
+    # of 1.4e-3 decade (0.33 %) and 0.012 degrees.
+    gain, pole = 1.001, 1e6
+    frequency = sweep()
+    figures = measure.openloop(write(tmp_path / "openloop.dat", frequency, response(frequency, gain, [pole])))
+    assert figures["gain_db"] == pytest.approx(0.00868, abs=1e-5)
+    assert figures["ugbw_mhz"] == pytest.approx(1e-6 * pole * math.sqrt(gain ** 2 - 1), rel=5e-3)
+    assert figures["ugbw_mhz"] == pytest.approx(0.04473, rel=5e-3)
+    assert figures["pm_deg"] == pytest.approx(180 - 2.561, abs=0.03)
+
+
 def test_no_crossing_inside_the_sweep_fails(tmp_path):
     # 1000 / (1 + j 100) = 10 at the last point, 1 MHz
     path = write_single_pole(tmp_path / "openloop.dat", sweep(6.0))
@@ -281,8 +314,33 @@ def test_coarse_sweep_fails(tmp_path):
     frequency = sweep()
     ratio = frequency / 3e6
     differential = response(frequency, 1000.0, [1e4]) / (1 + 1j * ratio / 20 - ratio ** 2)
-    with pytest.raises(measure.MeasureError, match=r"phase moves 133 degrees between 2.81838e\+06 and 3.16228e\+06 Hz"):
+    with pytest.raises(measure.MeasureError, match=r"the amplifier's phase moves 133 degrees between 2.81838e\+06 "
+                                                   r"and 3.16228e\+06 Hz, too coarse a sweep to follow it"):
         measure.openloop(write(tmp_path / "openloop.dat", frequency, differential))
+
+
+# The single pole of 1000 at 10 kHz turns 0.691 degrees from 89.1 to
+# 100 kHz.  A lag added from 100 kHz up makes that one step 44.4 or 45.6
+# degrees and leaves every other step below 3.3.  The margin at 10 MHz
+# loses the lag.
+@pytest.mark.parametrize("step_deg, passes", [(44.4, True), (45.6, False)])
+def test_one_phase_step_near_the_limit(tmp_path, step_deg, passes):
+    gain, pole = 1000.0, 1e4
+    frequency = sweep()
+    natural = hand_phase(frequency[99], [pole]) - hand_phase(frequency[100], [pole])
+    assert natural == pytest.approx(0.691, abs=1e-3)
+    lag = step_deg - natural
+    differential = response(frequency, gain, [pole]) * np.where(frequency >= 1e5, np.exp(-1j * math.radians(lag)), 1)
+    path = write(tmp_path / "openloop.dat", frequency, differential)
+    if passes:
+        figures = measure.openloop(path)
+        assert figures["ugbw_mhz"] == pytest.approx(1e-6 * pole * math.sqrt(gain ** 2 - 1), rel=1e-6)
+        assert figures["pm_deg"] == pytest.approx(90.0573 - lag, abs=1e-3)
+        assert figures["pm_deg"] == pytest.approx(46.35, abs=0.01)
+    else:
+        with pytest.raises(measure.MeasureError, match=r"the amplifier's phase moves 46 degrees between 89125.1 "
+                                                       r"and 100000 Hz, too coarse a sweep to follow it"):
+            measure.openloop(path)
 
 
 def test_phase_lead_at_the_crossing_fails(tmp_path):
