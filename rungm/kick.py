@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from rungm import corners, loop, measure, spice
 
 # kicks, steps and the dark step all start here
@@ -26,13 +28,29 @@ DARK_LIMIT       = 10.0
 # photocurrent steps of a tenth, for the overshoot
 STEP_CONDITIONS  = ("1p", "100n")
 
+# Recovery from 1 nA to dark: IDARK steps at KICK_TIME, and OUT is
+# read before the step and timed to its first fall below that level.
+RECOVERY_DATA    = "kick_recovery.dat"
+RECOVERY_READ    = 19e-6
+RECOVERY_FALL    = 0.1
+
+# Buffer case: 1 fC onto OUT at BUFFER_KICK, its peak up to
+# BUFFER_PEAK_STOP, and what is left after the readout settling window.
+BUFFER_CASES     = ("dim", "bright")
+BUFFER_BEFORE    = 0.99e-6
+BUFFER_KICK      = 1e-6
+BUFFER_PEAK_STOP = 1.1e-6
+BUFFER_SETTLE    = 1.5e-6
+
 TIMES_FILE       = "kick_times.spice"
 SOURCES          = ("photo", "out")
 
 # figures that the deck prints itself
 PRINTED          = ("dark_floor_pa", "dark_end_s", "window_dark_start", "window_dark_stop", "dark_last_s",
-                    "dark_ie_end_pa", "recovery_1n_us", "kick_dim_mv", "left_dim_mv", "kick_bright_mv",
-                    "left_bright_mv")
+                    "dark_ie_end_pa")
+
+# A kick of charge onto OUT lifts it, and OUT falls only after the
+# dark step, so these read above zero on a sound run.
 POSITIVE         = ("recovery_1n_us", "kick_dim_mv", "kick_bright_mv")
 
 
@@ -82,6 +100,62 @@ def run_times(frequencies):
 
 def times_file(times):
     return "".join(f".csparam {name} = {value:.9g}\n" for name, value in times.items())
+
+
+# ------------------------------------------------------------------
+# Recovery and buffer case
+# ------------------------------------------------------------------
+def read_record(path):
+    try:
+        return measure.read_run(path)
+    except measure.MeasureError as error:
+        raise KickError(str(error)) from None
+
+
+def level_at(times, volts, time, path):
+    if not times[0] <= time <= times[-1]:
+        raise KickError(f"{path}: {time:g} s lies outside the run, {times[0]:g} to {times[-1]:g} s")
+    return float(np.interp(time, times, volts))
+
+
+def recovery(path):
+    """Time from the dark step to the first fall of OUT by RECOVERY_FALL, in us."""
+    times, volts = read_record(path)
+    level = level_at(times, volts, RECOVERY_READ, path) - RECOVERY_FALL
+    falls = np.flatnonzero((volts[:-1] >= level) & (volts[1:] < level))
+    if not falls.size:
+        raise KickError(f"{path}: OUT never fell {1e3 * RECOVERY_FALL:g} mV below its level at {RECOVERY_READ:g} s")
+    index = falls[0]
+    share = (volts[index] - level) / (volts[index] - volts[index + 1])
+    crossing = times[index] + share * (times[index + 1] - times[index])
+    return 1e6 * float(crossing - KICK_TIME)
+
+
+def buffer_case(path):
+    """Kick of OUT and what is left of it after the settling window, in mV."""
+    times, volts = read_record(path)
+    before = level_at(times, volts, BUFFER_BEFORE, path)
+
+    # peak over the window and its ends
+    inside = volts[(times >= BUFFER_KICK) & (times <= BUFFER_PEAK_STOP)]
+    ends = [level_at(times, volts, time, path) for time in (BUFFER_KICK, BUFFER_PEAK_STOP)]
+    peak = max(ends + [float(volt) for volt in inside])
+    after = level_at(times, volts, BUFFER_KICK + BUFFER_SETTLE, path)
+    return 1e3 * (peak - before), 1e3 * (after - before)
+
+
+def bench_figures(folder):
+    """Recovery and buffer-case figures from their records, checked for sign."""
+    folder = Path(folder)
+    result = {"recovery_1n_us": recovery(folder / RECOVERY_DATA)}
+    for case in BUFFER_CASES:
+        kick, left = buffer_case(folder / f"kick_buffer_{case}.dat")
+        result[f"kick_{case}_mv"] = kick
+        result[f"left_{case}_mv"] = left
+    for name in POSITIVE:
+        if not result[name] > 0:
+            raise KickError(f"{name} = {result[name]:g}, expected above zero")
+    return result
 
 
 # ------------------------------------------------------------------
@@ -138,9 +212,7 @@ def run(template_path, loop_template_path, header_path, netlist_path, folder, te
         printed = spice.run(text, folder, list(PRINTED))
     except spice.SpiceError as error:
         raise KickError(str(error)) from None
-    for name in POSITIVE:
-        if printed[name] <= 0:
-            raise KickError(f"{name} = {printed[name]:g}, expected above zero")
+    printed.update(bench_figures(folder))
 
     try:
         rings = measure.rings(folder, windows(times, printed))

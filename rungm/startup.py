@@ -93,8 +93,10 @@ def dark_figures(record, time, path):
     late = value_at(record, EMITTER, time, path)
     early = value_at(record, EMITTER, time / 2, path)
 
-    # A receptor that carries no emitter current at either read has no
-    # current to fall, so its ratio reads 1.
+    # An emitter current that is not positive at either read belongs to
+    # the zero-current state, not to a live loop, so the ratio reads 1
+    # and misses the fall row.  A late current of zero would otherwise
+    # read 0 and pass it.
     ratio = late / early if late > 0 and early > 0 else 1.0
     return {
         "dark_e_offset_mv": 1000 * abs(emitter - reference),

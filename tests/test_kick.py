@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import io
 import math
+import re
 import tomllib
 from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
@@ -69,6 +70,13 @@ def test_rendered_deck_runs_every_condition(rendered_project):
     for suffix in kick.STEP_CONDITIONS:
         assert deck.count(f"wrdata kick_step_{suffix}.dat v(out)") == 1
     assert deck.count("wrdata kick_dark.dat v(out)") == 1
+    assert deck.count(f"wrdata {kick.RECOVERY_DATA} v(out)") == 1
+    for case in kick.BUFFER_CASES:
+        assert deck.count(f"wrdata kick_buffer_{case}.dat v(out)") == 1
+
+    # the buffer kick at 1 us, in a run long enough for its read at 2.5 us
+    assert deck.count("alter @IKICK[pulse] = [ 0 10u 1u 10p 10p 90p 1e6 ]") == 1
+    assert deck.count("tran 2n 3u 0 2n\n") == 2
 
 
 # ------------------------------------------------------------------
@@ -130,6 +138,34 @@ def test_run_times_by_hand():
 def test_times_file():
     text = kick.times_file({"step_1n": 1e-7, "start_1n": 1.2e-4, "dark_limit": 10.0})
     assert text == ".csparam step_1n = 1e-07\n.csparam start_1n = 0.00012\n.csparam dark_limit = 10\n"
+
+
+def read_times_file(text):
+    pairs = [re.fullmatch(r"\.csparam (\w+) = (\S+)", line).groups() for line in text.splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+# periods of the kick bench at tt on the extracted receptor, 2.70 s dark
+# to 1.08 us at 100 nA
+TT_PERIODS = {"dark": 2.69854858, "10f": 0.35679767, "1p": 0.0698521299, "10p": 0.0045024196,
+              "100p": 4.01414741e-4, "1n": 4.32151117e-5, "10n": 4.90160789e-6, "100n": 1.07736642e-6}
+
+
+def test_window_times_survive_the_times_file():
+    # The first saved point must fall within a step of the window's
+    # start, so every time comes back within a hundredth of its step.
+    times = kick.run_times({suffix: 1 / period for suffix, period in TT_PERIODS.items()})
+    back = read_times_file(kick.times_file(times))
+    assert sorted(back) == sorted(times)
+    for name, value in times.items():
+        suffix = name.split("_")[-1] if name.split("_")[-1] in TT_PERIODS else "dark"
+        assert abs(back[name] - value) < 0.01 * times[f"step_{suffix}"], name
+
+
+def test_long_window_time_keeps_its_digits():
+    # a dark stop of 10.000123 s, 123 us past the limit, is not 10 s
+    back = read_times_file(kick.times_file({"dark_stop": 10.000123}))
+    assert back["dark_stop"] == pytest.approx(10.000123, rel=1e-9, abs=0.0)
 
 
 # ------------------------------------------------------------------
@@ -206,6 +242,156 @@ def test_step_with_too_few_points_fails(tmp_path, times):
 def test_missing_step_record_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="kick_step_1n.dat: data file not found"):
         measure.overshoot(tmp_path / "kick_step_1n.dat", kick.KICK_TIME)
+
+
+# ------------------------------------------------------------------
+# Recovery and buffer records
+# ------------------------------------------------------------------
+# recovery run as the bench gives it, 0 to 5 ms in 5 us, with the dark
+# step at 20 us
+RECOVERY_TIMES = np.arange(1001) * 5e-6
+RECOVERY_TAU   = 600e-6
+
+# buffer run, 0 to 3 us in 2 ns, with a point at the top of the kick
+# 100 ps after 1 us
+TOP            = kick.BUFFER_KICK + 1e-10
+BUFFER_TIMES   = np.sort(np.append(np.arange(1501) * 2e-9, TOP))
+
+
+def recovering(drop, times=RECOVERY_TIMES):
+    """OUT falling from 0.6 V towards 0.6 V - drop after the dark step."""
+    age = np.clip(times - kick.KICK_TIME, 0.0, None)
+    return 0.6 - drop * (1 - np.exp(-age / RECOVERY_TAU))
+
+
+def kicked(size, tau, times=BUFFER_TIMES):
+    """OUT at 0.5 V, lifted by size at TOP and settling back with tau."""
+    age = times - TOP
+    return np.where(age < 0, 0.5, 0.5 + size * np.exp(-np.clip(age, 0.0, None) / tau))
+
+
+def write_buffer_cases(folder, dim, bright):
+    for case, volts in (("dim", dim), ("bright", bright)):
+        write_run(folder / f"kick_buffer_{case}.dat", volts, BUFFER_TIMES)
+
+
+# ------------------------------------------------------------------
+# Recovery from 1 nA to dark
+# ------------------------------------------------------------------
+def test_recovery_by_hand(tmp_path):
+    # 100 mV of a 300 mV fall: 600 us x ln 1.5 = 243.28 us after 20 us
+    write_run(tmp_path / kick.RECOVERY_DATA, recovering(0.3), RECOVERY_TIMES)
+    assert kick.recovery(tmp_path / kick.RECOVERY_DATA) == pytest.approx(243.28, abs=0.05)
+
+
+@pytest.mark.parametrize("drop", [0.0995, 0.05])
+def test_recovery_short_of_100_mv_fails(tmp_path, drop):
+    path = write_run(tmp_path / kick.RECOVERY_DATA, recovering(drop), RECOVERY_TIMES)
+    with pytest.raises(kick.KickError, match="OUT never fell 100 mV below its level at 1.9e-05 s"):
+        kick.recovery(path)
+
+
+def test_recovery_just_past_100_mv(tmp_path):
+    # 101 mV of fall is reached at 600 us x ln(101) = 2769 us
+    path = write_run(tmp_path / kick.RECOVERY_DATA, recovering(0.101), RECOVERY_TIMES)
+    assert kick.recovery(path) == pytest.approx(1e6 * RECOVERY_TAU * math.log(101), abs=0.5)
+
+
+def test_fall_before_the_dark_step_fails(tmp_path):
+    # a 150 mV dip from 8 to 12 us, then the recovery of the hand case
+    volts = recovering(0.3)
+    volts[(RECOVERY_TIMES > 7e-6) & (RECOVERY_TIMES < 13e-6)] = 0.45
+    write_run(tmp_path / kick.RECOVERY_DATA, volts, RECOVERY_TIMES)
+    write_buffer_cases(tmp_path, kicked(0.04, 1e-6), kicked(0.03, 0.5e-6))
+    with pytest.raises(kick.KickError, match="recovery_1n_us = -1[0-9.]*, expected above zero"):
+        kick.bench_figures(tmp_path)
+
+
+# ------------------------------------------------------------------
+# Buffer case
+# ------------------------------------------------------------------
+def test_buffer_case_by_hand(tmp_path):
+    # 40 mV decaying with 1 us at 160 pA, 30 mV with 0.5 us at 1 nA;
+    # 1.5 us later 40 e^-1.4999 = 8.926 mV and 30 e^-2.9998 = 1.494 mV are left
+    write_run(tmp_path / kick.RECOVERY_DATA, recovering(0.3), RECOVERY_TIMES)
+    write_buffer_cases(tmp_path, kicked(0.04, 1e-6), kicked(0.03, 0.5e-6))
+    figures = kick.bench_figures(tmp_path)
+    assert list(figures) == ["recovery_1n_us", "kick_dim_mv", "left_dim_mv", "kick_bright_mv", "left_bright_mv"]
+    assert figures["recovery_1n_us"] == pytest.approx(243.28, abs=0.05)
+    assert figures["kick_dim_mv"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["left_dim_mv"] == pytest.approx(8.926, abs=0.005)
+    assert figures["kick_bright_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["left_bright_mv"] == pytest.approx(1.494, abs=0.005)
+
+
+def test_buffer_peak_is_the_highest_point(tmp_path):
+    # a slow kick that tops out at 42 mV at 1.05 us, against 40 mV at 1.0001 us
+    volts = kicked(0.04, 1e-6)
+    late = (BUFFER_TIMES > 1.04e-6) & (BUFFER_TIMES < 1.06e-6)
+    volts[late] = 0.542
+    path = write_run(tmp_path / "kick_buffer_dim.dat", volts, BUFFER_TIMES)
+    assert kick.buffer_case(path)[0] == pytest.approx(42.0, abs=1e-6)
+
+    # the other way round, 40 mV at 1.0001 us against 39 mV at 1.05 us
+    volts = kicked(0.04, 1e-6)
+    volts[late] = 0.539
+    path = write_run(tmp_path / "kick_buffer_dim.dat", volts, BUFFER_TIMES)
+    assert kick.buffer_case(path)[0] == pytest.approx(40.0, abs=1e-6)
+
+    # a higher point after the window is not the kick
+    volts = kicked(0.04, 1e-6)
+    volts[(BUFFER_TIMES > 1.2e-6) & (BUFFER_TIMES < 1.3e-6)] = 0.6
+    path = write_run(tmp_path / "kick_buffer_dim.dat", volts, BUFFER_TIMES)
+    assert kick.buffer_case(path)[0] == pytest.approx(40.0, abs=1e-6)
+
+
+# OUT drops 40 mV between 0.99 and 1 us and stays there, stays flat, or
+# lifts by 1 uV
+DROPPED = np.where(BUFFER_TIMES < 0.995e-6, 0.5, 0.46)
+LIFTED  = np.where(np.abs(BUFFER_TIMES - 1.05e-6) < 1e-9, 0.500001, 0.5)
+
+
+@pytest.mark.parametrize("case", kick.BUFFER_CASES)
+@pytest.mark.parametrize("volts, shown", [(DROPPED, "-40"), (np.full(len(BUFFER_TIMES), 0.5), "0")])
+def test_kick_that_does_not_lift_out_fails(tmp_path, case, volts, shown):
+    write_run(tmp_path / kick.RECOVERY_DATA, recovering(0.3), RECOVERY_TIMES)
+    write_buffer_cases(tmp_path, kicked(0.04, 1e-6), kicked(0.03, 0.5e-6))
+    write_run(tmp_path / f"kick_buffer_{case}.dat", volts, BUFFER_TIMES)
+    with pytest.raises(kick.KickError, match=f"^kick_{case}_mv = {shown}, expected above zero$"):
+        kick.bench_figures(tmp_path)
+
+
+@pytest.mark.parametrize("case", kick.BUFFER_CASES)
+def test_kick_just_above_zero_passes(tmp_path, case):
+    write_run(tmp_path / kick.RECOVERY_DATA, recovering(0.3), RECOVERY_TIMES)
+    write_buffer_cases(tmp_path, kicked(0.04, 1e-6), kicked(0.03, 0.5e-6))
+    write_run(tmp_path / f"kick_buffer_{case}.dat", LIFTED, BUFFER_TIMES)
+    assert kick.bench_figures(tmp_path)[f"kick_{case}_mv"] == pytest.approx(1e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("missing", ["kick_recovery.dat", "kick_buffer_dim.dat", "kick_buffer_bright.dat"])
+def test_missing_bench_record_fails(tmp_path, missing):
+    write_run(tmp_path / kick.RECOVERY_DATA, recovering(0.3), RECOVERY_TIMES)
+    write_buffer_cases(tmp_path, kicked(0.04, 1e-6), kicked(0.03, 0.5e-6))
+    (tmp_path / missing).unlink()
+    with pytest.raises(kick.KickError, match=f"{missing}: data file not found"):
+        kick.bench_figures(tmp_path)
+
+
+def test_buffer_run_short_of_its_read_fails(tmp_path):
+    # a run that stops at 2.4 us has no reading 1.5 us after the kick
+    short = BUFFER_TIMES <= 2.4e-6
+    path = write_run(tmp_path / "kick_buffer_dim.dat", kicked(0.04, 1e-6)[short], BUFFER_TIMES[short])
+    with pytest.raises(kick.KickError, match="2.5e-06 s lies outside the run"):
+        kick.buffer_case(path)
+
+
+def test_garbled_buffer_record_fails(tmp_path):
+    path = write_run(tmp_path / "kick_buffer_dim.dat", kicked(0.04, 1e-6), BUFFER_TIMES)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + [lines[100] + " 0.5"] + lines[101:]) + "\n")
+    with pytest.raises(kick.KickError, match="expected 2 numbers"):
+        kick.buffer_case(path)
 
 
 # ------------------------------------------------------------------

@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------
 import math
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rungm import startup
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # sign-off rows of the bench: sense and bound
 BOUNDS = {
@@ -151,6 +154,64 @@ def test_current_on_a_leakage_floor_fails_the_ratio(tmp_path):
     assert not meets("dark_ie_ratio", figures["dark_ie_ratio"])
 
 
+# Dark record with points at exactly 2.5 and 5 ms, so a kink there is
+# read as drawn.
+DARK_READS = (2.5e-3, 5e-3)
+
+
+def write_dark_curves(folder, current, emitter, gate):
+    times = np.union1d(np.geomspace(1e-7, 0.02, 4001), DARK_READS)
+    full = np.ones_like(times)
+    write_record(folder / startup.DARK_DATA, startup.DARK_COLUMNS, times,
+                 [current(times), emitter(times), 0.925 * full, gate(times), 1.8 * full])
+    return startup.read_record(folder / startup.DARK_DATA, startup.DARK_COLUMNS)
+
+
+def flat(volts):
+    return lambda times: np.full_like(times, volts)
+
+
+def test_dark_reads_at_5_and_2p5_ms(tmp_path):
+    # 40 pA held to 2.5 ms, then falling as t^-1.152 to 18 pA at 5 ms,
+    # a ratio of 0.45; e is 3 mV x 1 ms / t above vref, 0.6 mV at 5 ms,
+    # and g is 1.2 V - 0.1 V x 1 ms / t, 1.18 V at 5 ms.  At 2 and 1 ms
+    # the ratio would read 1, the offset 1.5 mV and the room 650 mV.
+    power = math.log2(1 / 0.45)
+    record = write_dark_curves(tmp_path,
+                               lambda times: 40e-12 * np.minimum(1.0, (2.5e-3 / times) ** power),
+                               lambda times: 0.925 + 3e-3 * 1e-3 / times,
+                               lambda times: 1.2 - 0.1 * 1e-3 / times)
+    dark = startup.dark_figures(record, startup.DARK_TIME, startup.DARK_DATA)
+    assert dark["dark_ie_ratio"] == pytest.approx(0.45, abs=1e-6)
+    assert dark["dark_e_offset_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert dark["dark_g_room_mv"] == pytest.approx(620.0, abs=0.05)
+
+
+# 40 pA at 2.5 ms to a late current of zero or below, and the same the
+# other way round
+@pytest.mark.parametrize("early, late", [(40e-12, 0.0), (40e-12, -1e-14), (0.0, 40e-12), (-1e-14, 40e-12)])
+def test_current_at_zero_or_below_fails_the_ratio(tmp_path, early, late):
+    def current(times):
+        return np.interp(times, DARK_READS, (early, late))
+
+    record = write_dark_curves(tmp_path, current, flat(0.9256), flat(1.2))
+    dark = startup.dark_figures(record, startup.DARK_TIME, startup.DARK_DATA)
+    assert dark["dark_ie_ratio"] == 1.0
+    assert not meets("dark_ie_ratio", dark["dark_ie_ratio"])
+
+
+@pytest.mark.parametrize("late, passes", [(27.6e-12, True), (28.4e-12, False)])
+def test_ratio_either_side_of_the_row(tmp_path, late, passes):
+    # 40 pA to 27.6 or 28.4 pA reads 0.69 or 0.71 against 0.7
+    def current(times):
+        return np.interp(times, DARK_READS, (40e-12, late))
+
+    record = write_dark_curves(tmp_path, current, flat(0.9256), flat(1.2))
+    dark = startup.dark_figures(record, startup.DARK_TIME, startup.DARK_DATA)
+    assert dark["dark_ie_ratio"] == pytest.approx(late / 40e-12, abs=1e-9)
+    assert meets("dark_ie_ratio", dark["dark_ie_ratio"]) == passes
+
+
 @pytest.mark.parametrize("emitter_dc, message", [
     (0.0, "not positive"),
     (-1e-13, "not positive"),
@@ -212,6 +273,23 @@ def test_garbled_record_is_an_error(tmp_path, edit, message):
     path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
     with pytest.raises(startup.StartupError, match=message):
         startup.read_record(path, startup.DARK_COLUMNS)
+
+
+# ------------------------------------------------------------------
+# Figures taken as printed
+# ------------------------------------------------------------------
+def test_as_printed_names_judged_figures():
+    # Each name must be a figure that the bench prints and a row judges,
+    # or sign-off never applies it.  The dark offset reads 0.30 to 0.70 mV
+    # against its 10 mV bound, and the start error 0.008 % at ff_hot.
+    config = tomllib.loads((ROOT / "signoff" / "frontend.toml").read_text())
+    bench = next(entry for entry in config["bench"] if entry["name"] == "startup")
+    limits = tomllib.loads((ROOT / "signoff" / "frontend.limits.toml").read_text())
+    judged = {row["figure"].removeprefix("startup.") for row in config.get("spec", []) + limits.get("spec", [])
+              if row["figure"].startswith("startup.")}
+    assert judged == set(BOUNDS)
+    assert set(bench["as_printed"]) <= judged
+    assert "dark_e_offset_mv" in bench["as_printed"]
 
 
 # ------------------------------------------------------------------

@@ -106,31 +106,22 @@ wrdata kick_step_{{ suffix }}.dat v(out)
 {%- endfor %}
 alter @ISTEP[pulse] = [ {{ quiet }} ]
 
-* recovery from 1 nA to dark: time for OUT to fall by 100 mV
+* Recovery from 1 nA to dark.  rungm.kick times the fall of OUT by
+* 100 mV from 20 us, against its level at 19 us.
 alter IPH dc = 1n
 alter @IDARK[pulse] = [ 0 1n 20u 10n 10n 1e6 2e6 ]
 tran 0.5u 5m 0 10u
-meas tran start find v(out) at=19u
-let level = start - 0.1
-meas tran fall when v(out)=level fall=1
-let recovery = 1e6 * (fall - 20u)
-echo "recovery_1n_us = $&recovery"
+wrdata kick_recovery.dat v(out)
 alter @IDARK[pulse] = [ {{ quiet }} ]
 
 * Buffer case: 1 fC onto OUT at 1 us, as the gate charge of a buffer
-* enabled for a readout, and what is left after the readout settling
-* window of 1.5 us.
+* enabled for a readout.  rungm.kick reads the kick and what is left
+* after the readout settling window of 1.5 us.
 alter @IKICK[pulse] = [ 0 10u 1u 10p 10p 90p 1e6 ]
 {%- for name, current in [("dim", "160p"), ("bright", "1n")] %}
 alter IPH dc = {{ current }}
 tran 2n 3u 0 2n
-meas tran before find v(out) at=0.99u
-meas tran peak max v(out) from=1u to=1.1u
-meas tran after find v(out) at=2.5u
-let kick = 1e3 * (peak - before)
-let left = 1e3 * (after - before)
-echo "kick_{{ name }}_mv = $&kick"
-echo "left_{{ name }}_mv = $&left"
+wrdata kick_buffer_{{ name }}.dat v(out)
 {%- endfor %}
 .endc
 .end
