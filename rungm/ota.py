@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import json
 import math
+import re
 from pathlib import Path
 
 from scipy.optimize import brentq
@@ -654,6 +655,7 @@ OFF_PATHS = {
     "MB2 from pb":         (("MB2",),),
     "MPCN into vcn":       (("MPCN",),),
     "MIR through MTR":     (("MTR",),),
+    "MIR through MBCN":    (("MBCN",),),
     "RY through MNCP":     (("MNCP",),),
     "output branches":     (("MLN", "MLP"), ("MCPN", "MCPP"), ("MCNN", "MCNP"), ("MT",)),
     "sense pair A side 1": (("MTA1",),),
@@ -670,6 +672,119 @@ def leakage(table, corner, fets):
     """Estimate of the current of each off path, every off device at VGS = 0 and VDS = VDD."""
     return {path: min(sum(current(table, corner, fets[name], 0.0, VDD) for name in stage) for stage in stages)
             for path, stages in OFF_PATHS.items()}
+
+
+# ------------------------------------------------------------------
+# Off paths of the cell netlist
+# ------------------------------------------------------------------
+CELL_PORTS    = ("VDD", "VSS", "EN")
+FET_LINE      = re.compile(r"^X([A-Z][A-Z0-9]*?)(?:_\d+)?\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
+                           r"sky130_fd_pr__([np]fet)_01v8\s+W=\S+\s+L=\S+$")
+RESISTOR_LINE = re.compile(r"^X([A-Z][A-Z0-9]*)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_\w+\s+L=\S+$")
+
+# gate level that holds each kind of fet off
+OFF_LEVEL = {"nfet": "low", "pfet": "high"}
+
+
+def cell_elements(text):
+    """Fets as (name, type, drain, gate, source) and resistors as (name, a, b) of the ota subcircuit."""
+    lines = [line.strip() for line in text.splitlines()]
+    starts = [number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", "ota"]]
+    if len(starts) != 1:
+        raise OtaError(f"the netlist has {len(starts)} '.subckt ota' lines, expected exactly one")
+    ports = lines[starts[0]].split()[2:]
+    missing = [port for port in CELL_PORTS if port not in ports]
+    if missing:
+        raise OtaError(f"the ota subcircuit has no port {' '.join(missing)}")
+
+    fets, resistors = [], []
+    for line in lines[starts[0] + 1:]:
+        if line == ".ends ota":
+            return fets, resistors
+        if not line or line.startswith("*"):
+            continue
+        fet = FET_LINE.match(line)
+        resistor = RESISTOR_LINE.match(line)
+        if fet:
+            name, drain, gate, source, _, kind = fet.groups()
+            fets.append((name, kind, drain, gate, source))
+        elif resistor:
+            resistors.append(resistor.groups())
+        else:
+            raise OtaError(f"unparsed line in the ota subcircuit: '{line}'")
+    raise OtaError("the ota subcircuit has no '.ends ota' line")
+
+
+def held_levels(fets, resistors):
+    """Level of every net that EN low ties to a rail through on switches and resistors."""
+    levels = {"VDD": "high", "VSS": "low", "EN": "low"}
+    while True:
+        links = [(a, b) for _, a, b in resistors]
+        links += [(drain, source) for _, kind, drain, gate, source in fets
+                  if gate in levels and levels[gate] != OFF_LEVEL[kind]]
+        changed = False
+        for a, b in links:
+            for near, far in ((a, b), (b, a)):
+                if near in levels and levels.get(far, levels[near]) != levels[near]:
+                    raise OtaError(f"with EN low, {near} and {far} are joined but held at opposite rails")
+                if near in levels and far not in levels:
+                    levels[far] = levels[near]
+                    changed = True
+        if not changed:
+            return levels
+
+
+def leaking_devices(text):
+    """Fets held off by EN low that lie on a path from VDD to VSS, every other device taken as conducting."""
+    fets, resistors = cell_elements(text)
+    levels = held_levels(fets, resistors)
+    held_off = {name for name, kind, _, gate, _ in fets if levels.get(gate) == OFF_LEVEL[kind]}
+
+    # nets joined by conducting devices form one group
+    group = {}
+
+    def find(net):
+        group.setdefault(net, net)
+        while group[net] != net:
+            net = group[net]
+        return net
+
+    joined = [(a, b) for _, a, b in resistors]
+    joined += [(drain, source) for name, _, drain, _, source in fets if name not in held_off]
+    for a, b in joined:
+        group[find(a)] = find(b)
+    top, bottom = find("VDD"), find("VSS")
+    if top == bottom:
+        raise OtaError("with EN low, a path from VDD to VSS holds no device that is held off")
+
+    # off devices between groups, on simple paths from VDD to VSS
+    edges = {(name, frozenset((find(drain), find(source)))) for name, _, drain, _, source in fets
+             if name in held_off and find(drain) != find(source)}
+    found = set()
+
+    def walk(node, visited, names):
+        if node == bottom:
+            found.update(names)
+            return
+        for name, ends in edges:
+            if node in ends:
+                (other,) = ends - {node}
+                if other not in visited:
+                    walk(other, visited | {other}, names | {name})
+
+    walk(top, {top}, frozenset())
+    return found
+
+
+def off_path_problems(text, paths=None):
+    """Devices by name whose place in the off paths disagrees with the cell netlist, and why."""
+    paths = OFF_PATHS if paths is None else paths
+    named = {name for stages in paths.values() for stage in stages for name in stage}
+    leaking = leaking_devices(text)
+    problems = {name: "is held off on a path from VDD to VSS but is in no off path" for name in leaking - named}
+    problems.update({name: "is in an off path but is not held off on a path from VDD to VSS"
+                     for name in named - leaking})
+    return problems
 
 
 # ------------------------------------------------------------------

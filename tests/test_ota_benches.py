@@ -9,10 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from rungm import corners, spice
+from rungm import corners, ota, render, spice, tables
 
 ROOT    = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff" / "frontend.toml"
+TABLES  = ROOT / "build" / "tables"
+SIZING  = ROOT / "sizing" / "ota.toml"
 
 SUPPLY_NAMES = ["i_active_ua", "out_cm_v", "i_off_na"]
 WAKE_NAMES   = ["i_on_ua", "t_bias_us", "i_ratio"]
@@ -222,3 +224,60 @@ def test_supply_real_cell(build, header, tmp_path):
     figures = run_bench(build, header, "supply", real_cell(build), tmp_path, SUPPLY_NAMES)
     assert 20 < figures["i_active_ua"] < 80
     assert 0 < figures["i_off_na"] < 100
+
+
+# ------------------------------------------------------------------
+# Power-down current of the real OTA
+# ------------------------------------------------------------------
+# Paths from VDD to VSS with EN low, each by its off devices in series
+# from VDD down and the matched halves side by side.  MBCN leaks into
+# vcn from x, which RX ties to the follower's source.
+HAND_OFF_PATHS = [
+    [["MP1"]], [["MB2"]], [["MPCN"]], [["MTR"]], [["MBCN"]], [["MNCP"]],
+    [["MLN", "MLP"], ["MCPN", "MCPP"], ["MCNN", "MCNP"], ["MT"]],
+    [["MTA1"]], [["MTA2"]], [["MTB1"]], [["MTB2"]],
+    [["MSE"]], [["MSI"]], [["MINVN"]],
+]
+
+
+@pytest.fixture(scope="module")
+def table():
+    return tables.Tables(TABLES, ["tt", "ff_hot"])
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return render.load_ota_sizing(SIZING)
+
+
+def off_current(build, corner, folder):
+    return run_bench(build, corners.header(corner), "supply", real_cell(build), folder, SUPPLY_NAMES)["i_off_na"]
+
+
+def hand_leakage(table, sizing, corner):
+    """Every off device at VGS = 0 with the supply across it, a stack at its least leaky stage, in nA."""
+    def leak(name):
+        device = sizing["fet"][name]
+        width = 1.0 if device["w"] <= 1.0 else 10.0
+        found = table.point(corner, device["type"], width, device["l"], 0.0, 1.8, 0.0)
+        return found["id"] * device["count"] * device["w"] / width
+
+    return 1e9 * sum(min(sum(leak(name) for name in stage) for stage in path) for path in HAND_OFF_PATHS)
+
+
+# The hand figure is 5.0 pA.  At ngspice's default gmin of 1e-12 S the
+# bench reads 0.154 nA, so a factor of 2 shows a gmin left at its default.
+def test_off_current_at_tt_by_hand(build, table, sizing, tmp_path):
+    hand = hand_leakage(table, sizing, "tt")
+    assert 0.003 < hand < 0.01
+    assert hand / 2 < off_current(build, "tt", tmp_path) < hand * 2
+
+
+# Leakage is measurable at ff_hot, where the prediction reads 0.183 nA
+# against the bench's 0.186 nA.  At tt it reads 25% low.
+def test_predicted_off_current_meets_the_bench_at_ff_hot(build, table, sizing, tmp_path):
+    resistance = ota.resistor_lines(tmp_path / "resistor", ["ff_hot"])
+    predicted = ota.predict(table, resistance, sizing, "ff_hot")["i_off_na"]
+    simulated = off_current(build, "ff_hot", tmp_path / "supply")
+    assert 0.05 < simulated < 1
+    assert simulated / 1.25 < predicted < simulated * 1.25
