@@ -37,6 +37,23 @@ NFET_SIDES_MOST = 28.0
 # drain and source strips on metal 1, and shorts to them when shorter.
 NFET_CAP_L_LEAST = 0.5
 
+# OTA benches: reset level, load per side, AC sweep, the wake run and
+# the swing sweep.
+# The wake run's operating point starts from the running reference
+# (nodeset on its gates, near their value at every corner).
+OTA_BENCH = {
+    "vcm":            0.9,
+    "load_pf":        2,
+    "openloop_sweep": "dec 20 1 10g",
+    "wake_edge_us":   1,
+    "wake_stop_us":   6,
+    "wake_band":      0.1,
+    "wake_nodeset":   {"nb": 0.6, "pb": 0.7},
+    "swing_limit_mv": 5,
+    "swing_step_uv":  1,
+    "swing_ramp_s":   10,
+}
+
 
 class SizingError(Exception):
     pass

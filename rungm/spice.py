@@ -23,6 +23,12 @@ ERROR_LINE = re.compile(
 )
 
 
+# The run folder's start-up file takes the place of the kit's and of
+# signoff's, so it sets the kit's BSIM compatibility mode as they do.
+# Without it the sky130 models read a few tenths of a dB apart at ss,
+# ff and ff_hot from the same deck under signoff.
+START_UP = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+
 # a rendered bench names its cell by this include, which signoff replaces
 CELL_INCLUDE = ".include ../cells/"
 
@@ -43,7 +49,7 @@ def run(deck, folder, names, seed=1, executable="ngspice"):
     # fixed seed after the title line, one thread from the run folder's start-up file
     lines.insert(1, f".option seed={seed}")
     path.write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in START_UP))
 
     if shutil.which(executable) is None:
         raise SpiceError(f"{path}: {executable} is not on PATH")

@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------
 import json
 import math
+import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from rungm import corners, measure, spice
+from rungm import corners, measure, render, spice, tables
 
 # predicted figure, simulated figure, how they are compared
 OTA_FIGURES = (
@@ -35,11 +36,16 @@ AGREEMENT = {
 }
 
 # swing run, as wrdata writes it with wr_vecnames
-SWING_HEADER    = ("v-sweep", "v(outp)", "v(outn)")
+SWING_HEADER    = ("input", "v(outp)", "v(outn)")
 
-# least points in the run, and least steps from balance to each 6 dB point
-SWING_POINTS    = 1000
+# Least steps from balance to each 6 dB point, and least reach of the
+# sweep past balance on each side, in inputs of that side's 6 dB point.
+# The swing bench is drawn to sweep more than ten times that input at
+# every corner, and a run that reaches less is refused.  A run of fewer
+# points than SWING_POINTS cannot meet both.
 SWING_STEPS     = 50
+SWING_REACH     = 10
+SWING_POINTS    = 2 * SWING_REACH * SWING_STEPS + 1
 
 # the 6 dB point, taken as half the gain at balance
 SWING_GAIN_DROP = 0.5
@@ -75,8 +81,8 @@ def read_predictions(path, corner_names):
     return result
 
 
-def excursion(path, vod, gain, indices, threshold, direction):
-    """|vod| / 2 where the gain, taken in the order of indices, first falls below threshold."""
+def excursion(path, vid, vod, gain, indices, threshold, direction):
+    """|vod| / 2 and vid where the gain, taken in the order of indices, first falls below threshold."""
     previous = None
     for count, index in enumerate(indices):
         if gain[index] < threshold:
@@ -91,7 +97,17 @@ def excursion(path, vod, gain, indices, threshold, direction):
 
     # between the last step above the threshold and the first below it
     share = (gain[previous] - threshold) / (gain[previous] - gain[index])
-    return float(abs(vod[previous] + share * (vod[index] - vod[previous]))) / 2
+    edge_vod = vod[previous] + share * (vod[index] - vod[previous])
+    edge_vid = vid[previous] + share * (vid[index] - vid[previous])
+    return float(abs(edge_vod)) / 2, float(edge_vid)
+
+
+def check_reach(path, reach, edge, direction):
+    """The sweep must run SWING_REACH times the 6 dB point's input past balance."""
+    if reach < SWING_REACH * edge:
+        raise VerifyError(f"{path}: the sweep reaches {1e3 * reach:.4g} mV past balance towards {direction} vod, "
+                          f"{reach / edge:.3g} times the {1e3 * edge:.4g} mV of the 6 dB point, "
+                          f"fewer than {SWING_REACH}")
 
 
 def swing(path):
@@ -133,38 +149,66 @@ def swing(path):
     # outward from balance on each side
     threshold = SWING_GAIN_DROP * gain_balance
     upper = int(np.searchsorted(middle_vid, balance))
-    positive = excursion(path, middle_vod, gain, range(upper, len(gain)), threshold, "positive")
-    negative = excursion(path, middle_vod, gain, range(upper - 1, -1, -1), threshold, "negative")
+    positive, positive_vid = excursion(path, middle_vid, middle_vod, gain, range(upper, len(gain)), threshold,
+                                       "positive")
+    negative, negative_vid = excursion(path, middle_vid, middle_vod, gain, range(upper - 1, -1, -1), threshold,
+                                       "negative")
+
+    # sweep past each 6 dB point
+    input_positive = positive_vid - balance
+    input_negative = balance - negative_vid
+    check_reach(path, vid[-1] - balance, input_positive, "positive")
+    check_reach(path, balance - vid[0], input_negative, "negative")
     return {
         "swing_v":          min(positive, negative),
         "swing_positive_v": positive,
         "swing_negative_v": negative,
+        "input_positive_v": float(input_positive),
+        "input_negative_v": float(input_negative),
         "gain_balance":     gain_balance,
         "offset_v":         float(balance),
     }
 
 
-def simulate_ota(build, corner):
+# benches of the schematic runs
+OTA_BENCHES = ("openloop", "supply", "swing")
+
+
+def render_ota(root, folder):
+    """The OTA cell and the benches of verify, rendered from sizing/ota.toml as rungm netlist renders them."""
+    context = dict(render.OTA_BENCH, ota=render.load_ota_sizing(Path(root) / "sizing" / "ota.toml"))
+    written = [render.render("cells/ota.spice.j2", folder / "cells" / "ota.spice", root, **context)]
+    for bench in OTA_BENCHES:
+        written.append(render.render(f"benches/{bench}.sp.j2", folder / "benches" / f"{bench}.sp", root, **context))
+    return written
+
+
+def simulate_ota(folder, corner):
     """Gain, unity-gain frequency, active current, input gm and swing of the schematic at one corner."""
-    cell = (build / "cells" / "ota.spice").read_text()
+    netlist = folder / "netlist"
+    cell = (netlist / "cells" / "ota.spice").read_text()
+    benches = {bench: (netlist / "benches" / f"{bench}.sp").read_text() for bench in OTA_BENCHES}
     header = corners.header(corner)
-    folder = build / "verify" / "ota" / corner
+    runs = folder / corner
     figures = {}
 
-    openloop = spice.schematic_deck((build / "benches" / "openloop.sp").read_text(), cell, header)
-    spice.run(openloop, folder / "openloop", names=["gain_lowest_db"])
+    # Data files left by an earlier run must not pass for this one.
+    shutil.rmtree(runs, ignore_errors=True)
+
+    openloop = spice.schematic_deck(benches["openloop"], cell, header)
+    spice.run(openloop, runs / "openloop", names=["gain_lowest_db"])
     try:
-        figures.update(measure.openloop(folder / "openloop" / "openloop.dat"))
+        figures.update(measure.openloop(runs / "openloop" / "openloop.dat"))
     except measure.MeasureError as error:
         raise VerifyError(f"openloop at {corner}: {error}") from None
 
-    supply = spice.schematic_deck((build / "benches" / "supply.sp").read_text(), cell, header)
-    figures.update(spice.run(supply, folder / "supply", names=["i_active_ua", "i_off_na"]))
+    supply = spice.schematic_deck(benches["supply"], cell, header)
+    figures.update(spice.run(supply, runs / "supply", names=["i_active_ua", "i_off_na"]))
 
-    swing_deck = spice.schematic_deck((build / "benches" / "swing.sp").read_text(), cell, header)
-    figures.update(spice.run(swing_deck, folder / "swing", names=["gm_input_us"]))
+    swing_deck = spice.schematic_deck(benches["swing"], cell, header)
+    figures.update(spice.run(swing_deck, runs / "swing", names=["gm_input_us"]))
     try:
-        found = swing(folder / "swing" / "swing.dat")
+        found = swing(runs / "swing" / "swing.dat")
     except VerifyError as error:
         raise VerifyError(f"swing at {corner}: {error}") from None
     figures["swing_v"] = found["swing_v"]
@@ -196,13 +240,23 @@ def compare(predicted, simulated):
     return rows, all(row[-1] for row in rows)
 
 
-def ota(root, build, corner_names, workers=2):
-    predicted = read_predictions(build / "sizing" / "ota.json", corner_names)
-    for name in ("cells/ota.spice", "benches/openloop.sp", "benches/supply.sp", "benches/swing.sp"):
-        if not (build / name).is_file():
-            raise VerifyError(f"{build / name}: not rendered; run 'rungm netlist' first")
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        jobs = {corner: pool.submit(simulate_ota, build, corner) for corner in corner_names}
+def check_predictions_age(predictions, sizing):
+    """Predictions written before the sizing was last changed are of another sizing."""
+    if Path(predictions).stat().st_mtime_ns < Path(sizing).stat().st_mtime_ns:
+        raise VerifyError(f"{predictions}: predictions older than {sizing}; run 'rungm size ota'")
+
+
+def ota(root, build, corner_names, workers=None):
+    # The schematic is rendered here rather than read from build/cells,
+    # so that a netlist left from an earlier sizing is never simulated.
+    folder = build / "verify" / "ota"
+    render_ota(root, folder / "netlist")
+
+    predictions = build / "sizing" / "ota.json"
+    predicted = read_predictions(predictions, corner_names)
+    check_predictions_age(predictions, Path(root) / "sizing" / "ota.toml")
+    with ProcessPoolExecutor(max_workers=tables.worker_count(len(corner_names), workers)) as pool:
+        jobs = {corner: pool.submit(simulate_ota, folder, corner) for corner in corner_names}
         simulated = {corner: job.result() for corner, job in jobs.items()}
     rows, agreed = compare(predicted, simulated)
 

@@ -40,6 +40,13 @@ def test_good_run(tmp_path):
     assert ".option seed=1" in (tmp_path / "run" / "deck.sp").read_text()
 
 
+def test_run_takes_the_kit_compatibility_mode(tmp_path):
+    spice.run(DIVIDER.format(extra=""), tmp_path / "run", ["vout"])
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    assert "Compatibility modes selected: hs a" in log
+    assert "No compatibility mode selected" not in log
+
+
 def test_missing_simulator(tmp_path):
     with pytest.raises(spice.SpiceError, match="not on PATH"):
         spice.run(DIVIDER.format(extra=""), tmp_path / "run", ["vout"], executable="nokit-ngspice")

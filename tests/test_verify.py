@@ -7,23 +7,24 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rungm import corners, tables, verify
+from rungm import corners, ota, render, spice, tables, verify
 
 ROOT   = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
 
 FIGURES = ("dc_gain_db", "ugbw_mhz", "i_active_ua", "gm_us", "swing_v")
 
-# synthetic transfer vod = Vs tanh(A vid / Vs), 1 uV steps to 2 mV either side
+# synthetic transfer vod = Vs tanh(A vid / Vs), 1 uV steps to 5 mV either side
 GAIN   = 3000.0
 STEP   = 1e-6
-LIMIT  = 2e-3
-HEADER = "v-sweep v(outp) v(outn)"
+LIMIT  = 5e-3
+HEADER = "input v(outp) v(outn)"
 
 # The gain A sech^2 is half of A where tanh^2 = 1/2, so at
 # vod = Vs sqrt(1/2), and each side moves half of that.
@@ -32,8 +33,11 @@ HEADER = "v-sweep v(outp) v(outn)"
 SWING_NARROW = 0.282843
 SWING_WIDE   = 0.424264
 
-# the 6 dB point of Vs = 0.8 V: vid = 0.8 * atanh(sqrt(1/2)) / 3000 = 0.235 mV
-NARROW_VID   = 0.235e-3
+# input at the 6 dB point, vid = Vs atanh(sqrt(1/2)) / A
+#   Vs = 0.8 V: 0.8 * 0.881374 / 3000 = 0.235033 mV
+#   Vs = 1.2 V: 1.2 * 0.881374 / 3000 = 0.352549 mV
+NARROW_VID   = 0.235033e-3
+WIDE_VID     = 0.352549e-3
 
 
 def sweep(start=-LIMIT, stop=LIMIT, step=STEP):
@@ -65,19 +69,23 @@ def test_swing_of_an_even_transfer(tmp_path):
     assert found["swing_v"] == pytest.approx(SWING_NARROW, rel=1e-4)
     assert found["swing_positive_v"] == pytest.approx(SWING_NARROW, rel=1e-4)
     assert found["swing_negative_v"] == pytest.approx(SWING_NARROW, rel=1e-4)
+    assert found["input_positive_v"] == pytest.approx(NARROW_VID, rel=1e-4)
+    assert found["input_negative_v"] == pytest.approx(NARROW_VID, rel=1e-4)
     assert found["gain_balance"] == pytest.approx(GAIN, rel=1e-4)
     assert found["offset_v"] == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("positive_v, negative_v, positive, negative", [
-    (0.8, 1.2, SWING_NARROW, SWING_WIDE),
-    (1.2, 0.8, SWING_WIDE, SWING_NARROW),
+@pytest.mark.parametrize("positive_v, negative_v, positive, negative, positive_vid, negative_vid", [
+    (0.8, 1.2, SWING_NARROW, SWING_WIDE, NARROW_VID, WIDE_VID),
+    (1.2, 0.8, SWING_WIDE, SWING_NARROW, WIDE_VID, NARROW_VID),
 ])
-def test_swing_is_the_lesser_side(tmp_path, positive_v, negative_v, positive, negative):
+def test_swing_is_the_lesser_side(tmp_path, positive_v, negative_v, positive, negative, positive_vid, negative_vid):
     vid = sweep()
     found = swing_of(tmp_path, vid, transfer(vid, positive_v, negative_v))
     assert found["swing_positive_v"] == pytest.approx(positive, rel=1e-4)
     assert found["swing_negative_v"] == pytest.approx(negative, rel=1e-4)
+    assert found["input_positive_v"] == pytest.approx(positive_vid, rel=1e-4)
+    assert found["input_negative_v"] == pytest.approx(negative_vid, rel=1e-4)
     assert found["swing_v"] == pytest.approx(SWING_NARROW, rel=1e-4)
 
 
@@ -102,16 +110,50 @@ def test_sweep_short_of_the_6_db_point_fails(tmp_path, start, stop, positive_v, 
         swing_of(tmp_path, vid, transfer(vid, positive_v, negative_v))
 
 
-def test_least_point_count_passes(tmp_path):
-    # 1000 points over 4 mV are 4.004 uV apart, 58 or more steps to each 6 dB point
-    vid = np.linspace(-LIMIT, LIMIT, verify.SWING_POINTS)
-    found = swing_of(tmp_path, vid, transfer(vid, 0.8, 0.8))
-    assert found["swing_v"] == pytest.approx(SWING_NARROW, rel=1e-3)
+# Sweep limits on each side, from -start and stop against 10 times the
+# input of that side's 6 dB point (2.35033 mV at Vs = 0.8 V, 3.52549 mV
+# at Vs = 1.2 V).
+@pytest.mark.parametrize("start, stop, positive_v, negative_v, failing", [
+    (-LIMIT,  2.36e-3, 0.8, 0.8, None),
+    (-LIMIT,  2.34e-3, 0.8, 0.8, "positive"),
+    (-2.36e-3, LIMIT,  0.8, 0.8, None),
+    (-2.34e-3, LIMIT,  0.8, 0.8, "negative"),
+    (-3.53e-3, 2.36e-3, 0.8, 1.2, None),
+    (-3.52e-3, 2.36e-3, 0.8, 1.2, "negative"),
+    (-2.36e-3, 3.53e-3, 1.2, 0.8, None),
+    (-2.36e-3, 3.52e-3, 1.2, 0.8, "positive"),
+])
+def test_sweep_reach_past_the_6_db_points(tmp_path, start, stop, positive_v, negative_v, failing):
+    vid = sweep(start, stop)
+    vod = transfer(vid, positive_v, negative_v)
+    if failing is None:
+        found = swing_of(tmp_path, vid, vod)
+        assert found["swing_v"] == pytest.approx(SWING_NARROW, rel=1e-4)
+        return
+    with pytest.raises(verify.VerifyError, match=f"towards {failing} vod, 9.9[0-9] times the .* fewer than 10"):
+        swing_of(tmp_path, vid, vod)
+
+
+# 1001 points over 5 mV are 5 uV apart.  Vs puts the 6 dB point at 49.9
+# or 49.4 steps from balance, vid = steps * 5 uV, Vs = vid * 3000 / 0.881374,
+# with gain samples half a step either side of balance.
+@pytest.mark.parametrize("steps, passes", [(49.9, True), (49.4, False)])
+def test_least_sweep(tmp_path, steps, passes):
+    vid = np.linspace(-2.5e-3, 2.5e-3, verify.SWING_POINTS)
+    swing_side = steps * 5e-6 * GAIN / math.atanh(math.sqrt(0.5))
+    vod = transfer(vid, swing_side, swing_side)
+    if passes:
+        found = swing_of(tmp_path, vid, vod)
+        assert found["input_positive_v"] == pytest.approx(steps * 5e-6, rel=1e-3)
+        assert found["input_negative_v"] == pytest.approx(steps * 5e-6, rel=1e-3)
+        return
+    with pytest.raises(verify.VerifyError, match="49 steps from balance .* fewer than 50"):
+        swing_of(tmp_path, vid, vod)
 
 
 def test_too_few_points_fail(tmp_path):
     vid = np.linspace(-LIMIT, LIMIT, verify.SWING_POINTS - 1)
-    with pytest.raises(verify.VerifyError, match="999 points, fewer than 1000"):
+    with pytest.raises(verify.VerifyError, match="1000 points, fewer than 1001"):
         swing_of(tmp_path, vid, transfer(vid, 0.8, 0.8))
 
 
@@ -125,7 +167,7 @@ def test_coarse_sweep_fails(tmp_path):
 def test_vod_that_never_crosses_zero_fails(tmp_path):
     vid = sweep()
     with pytest.raises(verify.VerifyError, match="never crosses 0"):
-        swing_of(tmp_path, vid, transfer(vid, 0.8, 0.8, offset=3e-3))
+        swing_of(tmp_path, vid, transfer(vid, 0.8, 0.8, offset=6e-3))
 
 
 def test_inverted_gain_fails(tmp_path):
@@ -317,18 +359,73 @@ def test_non_positive_simulated_swing_fails():
 
 
 # ------------------------------------------------------------------
+# Age of the predictions
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("lag_ns, refused", [(1, True), (0, False), (-1, False)])
+def test_predictions_older_than_the_sizing_are_refused(tmp_path, lag_ns, refused):
+    sizing = tmp_path / "ota.toml"
+    sizing.write_text("")
+    predictions = write_predictions(tmp_path / "ota.json", {"tt": figures()})
+    written = 1_700_000_000_000_000_000
+    os.utime(sizing, ns=(written, written))
+    os.utime(predictions, ns=(written - lag_ns, written - lag_ns))
+    if refused:
+        with pytest.raises(verify.VerifyError, match="predictions older than .*; run 'rungm size ota'"):
+            verify.check_predictions_age(predictions, sizing)
+    else:
+        verify.check_predictions_age(predictions, sizing)
+
+
+# ------------------------------------------------------------------
 # rungm verify ota
 # ------------------------------------------------------------------
-def rungm(project, *arguments):
+def run_rungm(project, *arguments):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    done = subprocess.run([sys.executable, "-m", "rungm.cli", "--root", str(project), *arguments],
+    return subprocess.run([sys.executable, "-m", "rungm.cli", "--root", str(project), *arguments],
                           cwd=project, env=environment, capture_output=True, text=True)
+
+
+def rungm(project, *arguments):
+    done = run_rungm(project, *arguments)
     assert done.returncode == 0, f"rungm {' '.join(arguments)} exited {done.returncode}:\n{done.stdout}{done.stderr}"
     return done.stdout
 
 
-def test_verify_command_at_tt(tmp_path):
-    project = tmp_path / "project"
+def edit_sizing(project, change):
+    path = project / "sizing" / "ota.toml"
+    with open(path, "rb") as handle:
+        sizing = tomllib.load(handle)
+    change(sizing)
+    path.write_text(ota.sizing_text(sizing))
+
+
+def half_tail(sizing):
+    sizing["fet"]["MT"]["count"] //= 2
+
+
+def narrow_input_pair(sizing):
+    for name in ("MIP", "MIN"):
+        sizing["fet"][name]["w"] *= 0.9
+
+
+def table_rows(output):
+    """Printed rows by corner and figure, as predicted, simulated and difference in %."""
+    rows = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] in corners.CORNERS:
+            assert len(fields) == 5 or fields[5] == "outside", line
+            rows[fields[0], fields[1]] = tuple(float(text.rstrip("%")) for text in fields[2:5])
+    return rows
+
+
+VERIFIED_CORNERS = ("tt", "ff_hot")
+
+
+@pytest.fixture(scope="module")
+def verified(tmp_path_factory):
+    """Project sized and verified at tt and ff_hot, after a netlist run on another sizing."""
+    project = tmp_path_factory.mktemp("verify") / "project"
     for folder in ("templates", "sizing"):
         shutil.copytree(ROOT / folder, project / folder)
 
@@ -338,13 +435,122 @@ def test_verify_command_at_tt(tmp_path):
         for path in (tables.fet_path(TABLES, corner), tables.pnp_path(TABLES, corner)):
             shutil.copy(path, project / "build" / "tables" / path.name)
 
-    rungm(project, "size", "ota")
+    # build/cells left from a sizing with half the tail units
+    edit_sizing(project, half_tail)
     rungm(project, "netlist")
-    output = rungm(project, "verify", "ota", "--corner", "tt").splitlines()
+    rungm(project, "size", "ota")
 
-    rows = [line.split() for line in output if line.startswith("tt ")]
-    assert [row[1] for row in rows] == list(FIGURES)
-    for row in rows:
-        assert len(row) == 5, row
-        assert all(math.isfinite(float(text)) for text in row[2:4])
-    assert output[-1] == "verify ota: PASS"
+    arguments = [option for corner in VERIFIED_CORNERS for option in ("--corner", corner)]
+    return project, run_rungm(project, "verify", "ota", *arguments)
+
+
+def test_verify_command(verified):
+    _, done = verified
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = table_rows(done.stdout)
+    assert list(rows) == [(corner, name) for corner in VERIFIED_CORNERS for name in FIGURES]
+    assert all(math.isfinite(value) for row in rows.values() for value in row)
+    assert done.stdout.splitlines()[-1] == "verify ota: PASS"
+
+
+# Simulated at ff_hot against tt in the last landing: active current 1.41
+# times, unity-gain frequency and input gm 1.21 times, swing 0.86 times.
+# The tt models at both corners give 1.
+@pytest.mark.parametrize("name, least, greatest", [
+    ("i_active_ua", 1.25, 1.6),
+    ("ugbw_mhz",    1.1,  1.35),
+    ("gm_us",       1.1,  1.35),
+    ("swing_v",     0.75, 0.95),
+])
+def test_runs_are_at_their_corner(verified, name, least, greatest):
+    rows = table_rows(verified[1].stdout)
+    assert least <= rows["ff_hot", name][1] / rows["tt", name][1] <= greatest
+
+
+# With 3 of the 7 tail units the input gm at tt falls to 77 uS, against
+# 167 uS simulated and 162 uS predicted for the sized cell.
+def test_netlist_of_an_older_sizing_is_not_simulated(verified):
+    project, done = verified
+    cell = (project / "build" / "cells" / "ota.spice").read_text()
+    with open(project / "sizing" / "ota.toml", "rb") as handle:
+        units = tomllib.load(handle)["fet"]["MT"]["count"]
+    assert sum(line.startswith("XMT_") for line in cell.splitlines()) == units // 2
+
+    # the input gm of the sized cell, not of the older one
+    rows = table_rows(done.stdout)
+    for corner in VERIFIED_CORNERS:
+        assert abs(rows[corner, "gm_us"][2]) < 20, rows[corner, "gm_us"]
+
+
+def copy_project(source, target):
+    """The verified project without its tables."""
+    for folder in ("templates", "sizing", "build/sizing", "build/cells", "build/benches"):
+        shutil.copytree(source / folder, target / folder)
+    return target
+
+
+def cut_in_a_line(project):
+    path = project / "sizing" / "ota.toml"
+    text = path.read_text()
+    path.write_text(text[:text.index("[fet.MT]") + 3])
+
+
+def cut_after_a_line(project):
+    path = project / "sizing" / "ota.toml"
+    text = path.read_text()
+    path.write_text(text[:text.index("[fet.MT]")])
+
+
+def negative_width(project):
+    edit_sizing(project, lambda sizing: sizing["fet"]["MIP"].update(w=-1.0))
+
+
+@pytest.mark.parametrize("change, message", [
+    (cut_in_a_line,    "ota.toml: Expected ']' at the end of a table declaration"),
+    (cut_after_a_line, "ota.toml: no 'res' table"),
+    (negative_width,   "ota.toml: fet MIP has w = -1.0, not a number of at least 0.42 um"),
+], ids=["cut in a line", "cut after a line", "negative width"])
+def test_bad_sizing_is_refused_as_netlist_refuses_it(verified, tmp_path, change, message):
+    project = copy_project(verified[0], tmp_path / "project")
+    change(project)
+    rendered = run_rungm(project, "netlist")
+    checked = run_rungm(project, "verify", "ota", "--corner", "tt")
+    assert rendered.returncode == 1
+    assert message in rendered.stderr
+    assert checked.returncode == 1
+    assert checked.stderr == rendered.stderr
+    assert "PASS" not in checked.stdout
+
+
+def test_sizing_edited_after_its_predictions_is_refused(verified, tmp_path):
+    project = copy_project(verified[0], tmp_path / "project")
+    edit_sizing(project, narrow_input_pair)
+    done = run_rungm(project, "verify", "ota", "--corner", "tt")
+    assert done.returncode == 1
+    assert "predictions older than" in done.stderr and "run 'rungm size ota'" in done.stderr
+    assert "PASS" not in done.stdout
+
+
+# ------------------------------------------------------------------
+# The swing ramp is slow enough to stand for a dc sweep
+# ------------------------------------------------------------------
+# A ramp ten times faster lags ten times more.  At tt a 1 s ramp read
+# 0.3655 V against 0.3657 V for 10 s, and a 1 ms ramp 0.3283 V with a
+# 0.29 mV offset, so a lag that mattered would show here.
+def ramp_swing(folder, ramp_s):
+    sizing = render.load_ota_sizing(ROOT / "sizing" / "ota.toml")
+    context = dict(render.OTA_BENCH, ota=sizing, swing_ramp_s=ramp_s)
+    cell = render.render("cells/ota.spice.j2", folder / "cells" / "ota.spice", ROOT, **context).read_text()
+    bench = render.render("benches/swing.sp.j2", folder / "benches" / "swing.sp", ROOT, **context).read_text()
+    spice.run(spice.schematic_deck(bench, cell, corners.header("tt")), folder / "run", ["gm_input_us"])
+    return verify.swing(folder / "run" / "swing.dat")
+
+
+def test_swing_ramp_reads_as_a_slower_one(tmp_path):
+    ramp = render.OTA_BENCH["swing_ramp_s"]
+    slow = ramp_swing(tmp_path / "slow", ramp)
+    fast = ramp_swing(tmp_path / "fast", ramp / 10)
+    for name in ("swing_positive_v", "swing_negative_v"):
+        assert fast[name] == pytest.approx(slow[name], rel=2e-3)
+    assert abs(fast["offset_v"] - slow["offset_v"]) < 2e-6
+

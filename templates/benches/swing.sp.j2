@@ -1,4 +1,4 @@
-* swing bench of the ota: DC transfer of the differential input
+* swing bench of the ota: transfer of the differential input
 * ------------------------------------------------------------------
 * swing.sp    open-loop output swing, 2 pF a side
 * ------------------------------------------------------------------
@@ -12,12 +12,18 @@
 * INN = VCM - VID/2.  The sweep runs in steps of {{ swing_step_uv }} uV
 * to {{ swing_limit_mv }} mV either side, more than ten times the input
 * at which the gain has fallen by 6 dB at any corner.
+*
+* The sweep is a ramp over {{ swing_ramp_s }} s rather than a dc sweep,
+* because the kit's compatibility mode makes ngspice run its whole
+* operating-point ladder at every dc point, about 0.1 s each.  The
+* open-loop pole near 50 us lags the ramp by under 0.1 uV of input.
+{%- set step_s = swing_ramp_s * swing_step_uv / (2000 * swing_limit_mv) %}
 .include ../cells/ota.spice
 
 VDD    vdd   0     {vdd}
 VEN    en    0     {vdd}
 VCM    vcm   0     {{ vcm }}
-VID    vid   0     0
+VID    vid   0     dc 0 pwl(0 -{{ swing_limit_mv }}m {{ swing_ramp_s }} {{ swing_limit_mv }}m)
 EINP   inp   vcm   vid   0     0.5
 EINN   inn   vcm   vid   0     -0.5
 CLP    outp  0     {{ load_pf }}p
@@ -28,7 +34,10 @@ XDUT   vdd   0     inp inn outp outn vcm en ota
 set num_threads = 1
 set wr_singlescale
 set wr_vecnames
-dc VID -{{ swing_limit_mv }}m {{ swing_limit_mv }}m {{ swing_step_uv }}u
+option reltol=1e-5
+tran {{ '%g' % step_s }} {{ swing_ramp_s }} 0 {{ '%g' % step_s }}
+let input = v(vid)
+setscale input
 wrdata swing.dat v(outp) v(outn)
 
 * gm of one input device at balance, for the schematic only
