@@ -182,8 +182,9 @@ or the hand calculation that gives them.
        difference before EN. The buffer input is designed to meet it.
      - The ``kick`` bench prints the figures (``kick_dim_mv``,
        ``left_dim_mv``) in ``signoff run`` at every corner on the
-       extracted receptor, and its post fails when one is missing, garbled
-       or printed twice. No row bounds them. The frontend bound is not
+       extracted receptor, read from their own records, and the bench
+       fails when a record is missing or garbled or the kick is not above
+       zero. No row bounds them. The frontend bound is not
        built yet (``rungm:case_buffer_kick``).
    * - 4
      - The ``cm`` bench of the plan tests differential outputs of
@@ -447,8 +448,9 @@ signoff/frontend.toml``, and ``.ci/run`` calls ``make test``.
        the committed case
      -
    * - ``kick`` bench
-     - row receptor_ring; it fails on a missing or garbled figure of
-       the buffer case or the recovery, which no row bounds
+     - row receptor_ring; it fails on a missing or garbled record of
+       the buffer case or the recovery, or a kick or recovery not above
+       zero, which no row bounds
      - the command once, and its ring post and run times on made
        records (``tests/test_kick.py``, ``tests/test_ring.py``); the
        dark ring on the schematic is a listed miss

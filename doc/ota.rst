@@ -33,13 +33,13 @@ The ports are listed below.
      - 1.8 V and ground
    * - INP, INN
      - input
-     - differential input; INP high drives OUTP high
+     - differential input, with OUTP in phase with INP
    * - OUTP, OUTN
      - output
      - differential output
    * - VCM
      - input
-     - output common-mode reference, 0.9 V; it drives gates only
+     - output common-mode reference, 0.9 V, driving gates only
    * - EN
      - input
      - high to power up, low for power-down
@@ -62,7 +62,7 @@ leaves more room, because the loads need only about 0.23 V. A folded
 cascode would double the current for swing that is not needed. At ss
 the gain falls by 6 dB from its value at balance only at 0.372 V a side,
 and at 0.35 V a side it is still 65.6 dB (section 4). The hottest corner
-binds instead: there the 6 dB point lies at 0.314 V a side, and at
+binds instead. There the 6 dB point lies at 0.314 V a side, and at
 0.35 V a side the gain is 57.7 dB, still above the 50 dB of the dc_gain
 row.
 
@@ -75,18 +75,19 @@ holds its summing nodes at VCM in reset.
 1.2 Bias
 --------
 
-The reference is a beta multiplier: MB1 (one nfet unit) and MB2 (four
-units, K = 4) under the pfet mirror MP1 and MP2, with RB of the kit's
-xhigh_po resistor in MB2's source. Both nfets work in weak inversion, so
-the unit current is about n UT ln K / RB and the transconductance of a
-device at a given share of it follows 1 / RB. The high-resistance corner
-therefore lowers gm at ss by about 13%, the case of finding 2 of the
-design review, and the pair is sized for it at ss.
+The reference is a beta multiplier, with MB1 (one nfet unit) and MB2
+(four units, K = 4) under the pfet mirror MP1 and MP2 and RB of the
+kit's xhigh_po resistor in MB2's source. Both nfets work in weak
+inversion, so the unit current is about n UT ln K / RB and the
+transconductance of a device at a given share of it follows 1 / RB. The
+high-resistance corner therefore lowers gm at ss by about 13%, the case
+of finding 2 of the rungm design review table, and the pair is sized
+for it at ss.
 
 Every nfet current source is a repeat of the 4 / 1 um unit, and every
 pfet load of the 2 / 1 um unit, because the kit's models are binned by
 width. In a draft with one 28 um tail and 4 um sense tails the two
-mirrored 7% apart and the outputs sat 67 mV below VCM; in units they sit
+mirrored 7% apart and the outputs sat 67 mV below VCM. In units they sit
 within 1 mV of it (draft runs, section 5).
 
 The cascode gates follow the corner. MIR, a replica of the input device's
@@ -102,12 +103,12 @@ of the pfet cascode, gives vcp.
 
 Each sense pair compares one output with VCM. Its two devices have their
 own tail units, and the resistor RSA or RSB between their sources keeps
-the pair from steering fully at 0.35 V a side, case 4 of the second
-review. The VCM-side drains of both pairs feed the cascoded diode MDC and
-MDCC, whose gate drives the load gates, so a rise of the output common
-mode lowers the diode current and the loads' current. The other drains go
-to VDD. With its cascode the diode sees the loads' drain voltage, so the
-loads copy it exactly.
+the pair from steering fully at 0.35 V a side, case 4 of the rungm design
+review table, section 2. The VCM-side drains of both pairs feed the
+cascoded diode MDC and MDCC, whose gate drives the load gates, so a rise
+of the output common mode lowers the diode current and the loads'
+current. The other drains go to VDD. With its cascode the diode sees the
+loads' drain voltage, so the loads copy it exactly.
 
 At the low end of the swing the sense device's gate is at 0.55 V. Its
 source must then stay at least 0.1 V above VSS, or its tail unit leaves
@@ -242,7 +243,9 @@ device, the two cascodes and the load at their bias, the unity-gain
 frequency from gm over the load and the sense gates' cgg, and the active
 current from every branch at its own drain voltage. The power-down
 current is the sum of the leakage of the off device in each path from
-VDD to VSS, an estimate rather than a bound.
+VDD to VSS, an estimate rather than a bound. A test compares these paths
+with the devices that the cell netlist holds off on a path from VDD to
+VSS.
 
 3. Benches
 ==========
@@ -260,11 +263,11 @@ there at every corner. The extracted items stay in ``signoff/pending``.
      - figures
    * - ``openloop``
      - AC with 1 V differential input and 2 pF a side, input common mode
-       at 0.9 V, 20 points a decade from 1 Hz to 10 GHz; the post
+       at 0.9 V, 20 points a decade from 1 Hz to 10 GHz. The post
        ``python3 -m rungm.measure openloop`` reads the differential
        response
      - ``gain_db`` at the lowest point, ``ugbw_mhz`` at the last unity
-       crossing, ``pm_deg``; ngspice's own ``gain_lowest_db``
+       crossing, ``pm_deg``, and ngspice's own ``gain_lowest_db``
    * - ``supply``
      - operating points with EN high and low, gmin 1e-15 S
      - ``i_active_ua``, ``i_off_na``, ``out_cm_v``
@@ -277,19 +280,28 @@ there at every corner. The extracted items stay in ``signoff/pending``.
        current lies more than 10% from ``i_on_ua``)
 
 The project's own rows ``ota_start`` (``i_ratio`` within 0.9 to 1.1) and
-``ota_start_time`` (``t_bias_us`` at most 0.6 us, the plan's allowance for
-start-up) are stretch rows until the layout exists, because a pending row
-may not name them. Goals on their schematic figures hold them at every
-corner. The fault ``ota_no_startup`` removes MSI, and the reference then
-stays off at every corner (``i_ratio`` near 0, ``t_bias_us`` 5 us). Goals
-catch no fault, so its entry runs the wake test of the real cell at tt.
+``ota_start_time`` (``t_bias_us`` at most 0.6 us, the start-up allowance
+of the settling budget in rungm architecture, section 3.2) are stretch
+rows until the layout exists, because a pending row may not name them.
+Goals on their schematic figures hold them at every corner. The fault
+``ota_no_startup`` removes MSI, and the reference then stays off at every
+corner (``i_ratio`` near 0, ``t_bias_us`` 5 us). Goals catch no fault, so
+its entry runs the wake test of the real cell at tt.
 
-``rungm verify ota`` runs the openloop and supply benches on the schematic
-at every corner, and its own swing bench, an open-loop DC sweep of the
-differential input that also prints the gm of one input device. It
-compares gain, unity-gain frequency, active current and gm with the
-predictions and fails a difference over 20%, a gain being compared as the
-ratio of linear gains. The swing is allowed 10% low to 30% high.
+``rungm verify ota`` renders the cell and its benches from
+``sizing/ota.toml`` into ``build/verify/ota/netlist``, so it never
+simulates a netlist of an earlier sizing, and it refuses predictions
+older than the sizing. It runs the openloop and supply benches on the
+schematic at every corner, and its own swing bench, an open-loop ramp of
+the differential input over 10 s that also prints the gm of one input
+device. The ramp stands for a dc sweep, which in the kit's compatibility
+mode runs the whole operating-point ladder at every point, and a ramp ten
+times faster moves the swing by under 0.2% (``tests/test_verify.py``). A
+sweep that reaches less than ten times the input of either 6 dB point is
+refused. The command compares gain, unity-gain frequency, active current
+and gm with the predictions and fails a difference over 20%, a gain
+being compared as the ratio of linear gains. The swing is allowed 10% low
+to 30% high.
 
 4. Figures
 ==========
@@ -345,6 +357,12 @@ below (O1).
 The predictions of ``rungm size ota`` are listed below against the
 simulation, as predicted / simulated (O2). The power-down current is
 simulated by the supply bench (O1), and the rest by ``rungm verify ota``.
+At ss, ff and ff_hot the gains of O2 lie 0.1 to 0.2 dB from those of
+O1, because the ngspice start-up file of rungm's own runs left out the
+kit's compatibility mode (``set ngbehavior=hsa``) that signoff sets. With
+that line added, the same decks give the gain, unity-gain frequency and
+active current of O1 within 0.01% at every corner (O6). rungm's own runs
+now set that mode.
 
 .. list-table::
    :header-rows: 1
@@ -428,28 +446,38 @@ The runs that made the figures of this document are listed below.
      - tt, ss, ff, ff_hot, schematic
      - commit e2c51ab
    * - O3
-     - ngspice deck outside the repository: the rendered cell in open
-       loop with the model header of ``rungm.corners``, DC sweep of the
-       differential input from -1 to 1 mV in 2 uV, incremental gain and
-       common mode read where the differential output is 0, +-0.6, +-0.7
-       and +-0.8 V
+     - an ngspice deck outside the repository, with the rendered cell in
+       open loop and the model header of ``rungm.corners``, sweeping the
+       differential input from -1 to 1 mV in 2 uV and reading the
+       incremental gain and common mode where the differential output is
+       0, +-0.6, +-0.7 and +-0.8 V
      - tt, ss, ff, ff_hot, schematic
      - commit ad1064c, whose cell is unchanged since
    * - O4
-     - ngspice deck outside the repository: the rendered cell with a
-       series AC source between the diode node and the load gates, loop
-       gain -v(cmfb) / v(load gates), outputs loaded with 2 pF
+     - an ngspice deck outside the repository, with the rendered cell, a
+       series AC source between the diode node and the load gates and
+       2 pF on each output, reading the loop gain -v(cmfb) / v(load
+       gates)
      - tt, ss, ff, ff_hot, schematic
      - commit ad1064c, whose cell is unchanged since
    * - O5
-     - ngspice deck outside the repository: the rendered cell with both
-       inputs on one source swept from 0.4 to 1.4 V in 10 mV, reading
-       the drain current of MIP and the outputs
+     - an ngspice deck outside the repository, with the rendered cell
+       and both inputs on one source swept from 0.4 to 1.4 V in 10 mV,
+       reading the drain current of MIP and the outputs
      - tt, ss, ff, ff_hot, schematic
      - commit ad1064c, whose cell is unchanged since
+   * - O6
+     - ``python3 -m rungm.cli size ota``, ``netlist`` and ``verify ota``,
+       which gave the figures of O2, then the openloop and supply decks
+       that ``verify ota`` wrote, run again by ``ngspice -b`` with
+       ``set ngbehavior=hsa`` added to the ``.spiceinit`` of each run
+       folder
+     - tt, ss, ff, ff_hot, schematic
+     - commit 677dbee, whose cell, benches and ``rungm.corners`` and
+       ``rungm.spice`` are those of e2c51ab
    * - draft runs
      - operating points of hand-sized drafts before ``rungm size ota``
-       (single wide mirror devices; fixed-diode cascode bias; four sense
-       devices with 28 um resistors), decks not kept
+       (single wide mirror devices, a fixed-diode cascode bias, and four
+       sense devices with 28 um resistors), decks not kept
      - tt, ss, ff, ff_hot, schematic
      - drafts

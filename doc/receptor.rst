@@ -30,13 +30,14 @@ The ports are listed below.
      - function
    * - VDD, VSS
      - supply
-     - 1.8 V and ground; VSS is the substrate and the collector of Q1
+     - 1.8 V and ground, with VSS on the substrate and the collector of
+       Q1
    * - OUT
      - output
      - log output, the upper gate of the feedback stack
    * - PHOTO
      - analog
-     - base of Q1; the photocurrent flows from PHOTO to VSS
+     - base of Q1, with the photocurrent flowing from PHOTO to VSS
    * - IBIAS
      - input
      - 20 nA bias current into MBD
@@ -115,19 +116,17 @@ Iph / (2 pi UT C_b), above which the emitter is resistive up to the
 emitter pole Ie / (2 pi UT C_e). Above the base zero gm_MPE r_e is close
 to 1/n, so the crossing lies near gm_D / (2 pi n C_g).
 
-With a fixed tail the crossing stays put while both corners of the
-emitter move with the light, and the compensated receptor of b7418e6 held
-only from 10 pA to 10 nA (design review, finding 18). MT now takes its
-gate from the stack midpoint, so the tail is half the stack current,
-which MPA copies from the emitter. gm_D then scales with Ie as the base
-zero and the emitter pole do, and the crossing moves with them, a decade
-for each decade of light. Two ratios set the loop at every light level:
+MT takes its gate from the stack midpoint, so the tail is half the stack
+current, which MPA copies from the emitter. gm_D then scales with Ie as
+the base zero and the emitter pole do, and the crossing moves with them,
+a decade for each decade of light. Two ratios set the loop at every light
+level:
 
-- the crossing over the base zero, about m (beta + 1) C_b / (2 n^2 C_g)
-  with m the tail's share of the stack current, which must be 10 or more
-  at 1 nA so that the emitter stays still during a recovery;
-- the crossing over the emitter pole, about m C_e / (2 n^2 C_g), which
-  sets the margin.
+- The crossing over the base zero, about m (beta + 1) C_b / (2 n^2 C_g)
+  with m the tail's share of the stack current, must be 10 or more at
+  1 nA so that the emitter stays still during a recovery.
+- The crossing over the emitter pole, about m C_e / (2 n^2 C_g), sets the
+  margin.
 
 No fixed tail is added, because the dark sets the second ratio. There the
 emitter current is the leakage into the emitter, 2.5 fA at tt on the
@@ -137,7 +136,13 @@ carries 0.14 to 0.16 pA, nearly all of it drain leakage into the stack,
 and the stack midpoint sits 4 to 9 mV above VSS, where MN1 conducts only
 part of its saturated current while MT, with its drain at 0.7 V, conducts
 the whole. A fixed tail of 10 pA on top of the copy left 7.9 degrees at
-10 fA at tt (schematic of an earlier sizing, L16), as finding 20 expects.
+10 fA at tt (schematic of an earlier sizing, L16), as finding 20 of the
+rungm design review table expects.
+
+A fixed tail keeps the crossing still while both corners of the emitter
+move with the light. The compensated receptor of b7418e6 had one, and its
+loop held only from 10 pA to 10 nA (rungm design review table, finding
+18).
 
 2.2 Analysis at 1 nA
 --------------------
@@ -157,8 +162,8 @@ zero lies at 1 nA / (2 pi x 25.87 mV x 3.64 pF) = 1.69 kHz, so the
 crossing is 15.0 times above it by hand, and the bench reads 14.48 on the
 schematic and 14.32 on the extracted receptor.
 
-The model is compared with the loop bench below, at the three currents
-and two corners that the range change names. The model comes from
+The model is compared with the loop bench below, at 1 pA, 1 nA and
+100 nA at tt and ff_hot. The model comes from
 ``python3 -m rungm.loopmodel --corner C`` and the schematic bench from
 ``python3 -m rungm.loop --schematic build/cells/receptor.spice --corner C
 --dir DIR``, with C the corner (L12). The extracted column comes from
@@ -211,10 +216,11 @@ and two corners that the range change names. The model comes from
      - 1.024 MHz, 95.6 deg
      - -1.6 deg
 
-The model follows the schematic bench within 5% in crossing and 1.6
-degrees in margin. At 100 nA the extracted receptor reads more than 90
-degrees, a phase above -90 degrees at the crossing, which the extracted
-coupling around the emitter gives and the model does not hold.
+The model reads the crossing 2.3 to 5.1% above the schematic bench, the
+most at ff_hot and 100 nA, and the margin within 1.6 degrees of it (L12).
+At 100 nA the extracted receptor reads more than 90 degrees, a phase
+above -90 degrees at the crossing, which the extracted coupling around
+the emitter gives and the model does not hold.
 
 2.3 Sizing of CG and CB
 -----------------------
@@ -275,16 +281,15 @@ condition fell with no photocurrent or at 10 fA in each case.
 Halving MT halves both the copy and its leakage, which is as good as
 doubling CG for the dark and costs no area. MT of 10 / 2 has the same
 W / L as 5 / 1 but carries more current at a few mV of gate, and fails in
-the dark. The last design but one is the present one. Its own layout
-gives 64.0 degrees at ff with no photocurrent and a ratio of 11.76 at ff
-(L11).
+the dark. The last design but one is the present one, and the figures of
+its own layout are those of section 4 (L11).
 
 2.4 Cost of the range
 ---------------------
 
-The costs are listed below. The figures before come from
-``signoff run signoff/frontend.toml`` on b7418e6 (L1), and after from the
-same command on the present design (L11). Both are on the extracted
+The costs are listed below. The figures of b7418e6 come from
+``signoff run signoff/frontend.toml`` on that commit (L1), and those of
+the present design from the same command (L11), both on the extracted
 receptor.
 
 .. list-table::
@@ -299,15 +304,15 @@ receptor.
      - 3134.8 um2
    * - supply at 1 nA, tt / ss / ff / ff_hot
      - 75.1 / 79.2 / 72.1 / 83.9 nA
-     - 68.2 / 73.0 / 64.6 / 80.7 nA
-   * - fall of OUT by 100 mV after 1 nA to dark, tt / ss / ff / ff_hot
+     - section 4
+   * - fall of OUT by 100 mV after 1 nA to dark
      - 362 us at tt
-     - 245 / 270 / 221 / 194 us
+     - section 4, at every corner
 
 The supply fell because the tail is now half the stack current, 6.5 nA
 at 1 nA and tt against 13.5 nA before (L14, L7). The recovery is faster
-because the base capacitance fell from 5.46 to 3.64 pF, as Eq. 9b of the
-sensitive electronic photoreceptor paper (Section 4) gives.
+because the base capacitance fell from 5.46 to 3.64 pF, as Eq. 9b of
+Sensitive electronic photoreceptor, Section 4, gives.
 
 3. Benches
 ==========
@@ -327,33 +332,35 @@ The benches and where each runs are listed below.
      - what it does
      - where it runs
    * - transfer
-     - DC, three points a decade from 10 pA to 10 nA; line fit of OUT
-       against log10(Iph); supply at 1 nA
+     - DC, three points a decade from 10 pA to 10 nA, with a line fit of
+       OUT against log10(Iph) and the supply at 1 nA
      - ``signoff run`` at every corner on the extracted receptor (rows
        slope and conformity, and the own row receptor_supply, which holds
-       the receptor supply budget of 0.1 uA at 1 nA); pytest runs it at
+       the receptor supply budget of 0.1 uA at 1 nA). pytest runs it at
        tt on the schematic through the generator of its committed case
    * - kick
      - 10 fC into PHOTO and 1 fC onto OUT at each light condition, and a
-       step from 10 nA to no photocurrent; the peak-to-peak of OUT over
-       a window that opens ten periods of that condition's own crossing
-       after the kick and lasts five, after fitting the expected settling
-       (an exponential, or a - b ln(t + c) in the dark). The crossings
-       come from a loop run on the same netlist, and with no crossing the
-       dark takes the slowest of the others. The dark run ends where the
-       emitter current, read through a zero-volt source in MPE's drain,
-       comes within twice its value with no photocurrent, or at 10 s.
-       Steps of a tenth of the photocurrent at 1 pA and 100 nA give the
-       overshoot. Also the recovery from 1 nA and the buffer case (1 fC
-       on OUT, what is left 1.5 us later)
+       step from 10 nA to no photocurrent. It reads the peak-to-peak of
+       OUT over a window that opens ten periods of that condition's own
+       crossing after the kick and lasts five, after fitting the expected
+       settling (an exponential, or a - b ln(t + c) in the dark). The
+       crossings come from a loop run on the same netlist, and with no
+       crossing the dark takes the slowest of the others. The dark run
+       ends where the emitter current, read through a zero-volt source in
+       MPE's drain, comes within twice its value with no photocurrent, or
+       at 10 s. Steps of a tenth of the photocurrent at 1 pA and 100 nA
+       give the overshoot. Also the recovery from 1 nA and the buffer case
+       (1 fC on OUT, what is left 1.5 us later)
      - ``signoff run`` at every corner on the extracted receptor, as a
-       command bench (row receptor_ring). It fails when the buffer case
-       or the recovery is missing, garbled or printed twice, although no
-       row bounds them. pytest runs it once at tt on the schematic
+       command bench (row receptor_ring). The recovery and the buffer
+       case are read from their own records, and the bench fails when a
+       record is missing or garbled or when a kick or the recovery is not
+       above zero, although no row bounds them. pytest runs it once at
+       tt on the schematic
    * - loop
-     - Middlebrook's double injection at the mirror gate: the gates of
-       MPE and MPA are moved onto a probe net, with a series voltage
-       source and a shunt current source between it and g. Loop gain,
+     - Middlebrook's double injection at the mirror gate, with the gates
+       of MPE and MPA moved onto a probe net and a series voltage source
+       and a shunt current source between it and g. Loop gain,
        crossing and margin with no photocurrent, at 10 fA and at every
        decade from 1 pA to 100 nA. MT hangs on the stack midpoint, behind
        MPA's gate, so the probe breaks the tail's path as well. The base
@@ -362,7 +369,7 @@ The benches and where each runs are listed below.
      - ``signoff run`` at every corner on the extracted receptor, as a
        command bench that edits the extracted netlist (rows
        receptor_stability, receptor_pm and the own row
-       receptor_zero_ratio); pytest runs it at tt on the schematic, and
+       receptor_zero_ratio). pytest runs it at tt on the schematic, and
        once more broken at the gain-stage input, where the margins agree
        within 3 degrees
    * - startup
@@ -374,7 +381,7 @@ The benches and where each runs are listed below.
        2.5 ms
      - ``signoff run`` at every corner on the extracted receptor, as a
        command bench (own rows receptor_start, receptor_start_dark_e,
-       receptor_start_dark_g and receptor_start_dark_fall); pytest runs
+       receptor_start_dark_g and receptor_start_dark_fall). pytest runs
        it at tt on the schematic, and on a receptor held with g on VDD,
        which fails
 
@@ -401,7 +408,7 @@ condition, and the ring the largest over every kick.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 12 12 12 12 14 14
+   :widths: 12 12 12 12 12 12 14
 
    * - corner
      - slope (mV/decade)
@@ -410,7 +417,6 @@ condition, and the ring the largest over every kick.
      - ring (mV)
      - supply at 1 nA (nA)
      - crossing over base zero at 1 nA
-     - start at 1 pA, error (%)
    * - tt
      - 207.3
      - 9.56
@@ -418,7 +424,6 @@ condition, and the ring the largest over every kick.
      - 0.0044
      - 68.2
      - 14.32
-     - 1.84
    * - ss
      - 211.5
      - 10.79
@@ -426,7 +431,6 @@ condition, and the ring the largest over every kick.
      - 0.0062
      - 73.0
      - 17.69
-     - 2.08
    * - ff
      - 203.7
      - 8.30
@@ -434,7 +438,6 @@ condition, and the ring the largest over every kick.
      - 0.0021
      - 64.6
      - 11.76
-     - 1.60
    * - ff_hot
      - 238.9
      - 4.37
@@ -442,7 +445,6 @@ condition, and the ring the largest over every kick.
      - 0.0039
      - 80.7
      - 20.65
-     - 0.008
 
 The loop bench gives the margin and crossing at each light condition
 below, in degrees and Hz.

@@ -97,7 +97,7 @@ all of them agree.
 | unity-gain frequency | openloop bench, `ugbw_mhz` | the ratio lies within 0.8 to 1.2 |
 | active current | supply bench, `i_active_ua` | the ratio lies within 0.8 to 1.2 |
 | gm of one input device | swing bench, operating point | the ratio lies within 0.8 to 1.2 |
-| output swing per side | swing bench, DC sweep of the differential input | the prediction lies from 10% below to 30% above the simulation |
+| output swing per side | swing bench, a slow ramp of the differential input | the prediction lies from 10% below to 30% above the simulation |
 
 The predicted swing is the cascodes' saturation edge, and the simulated
 one the output at which the incremental gain has fallen by 6 dB, the
