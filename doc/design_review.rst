@@ -369,14 +369,16 @@ that review alone, because the loop bench already gives the margin.
        dark.
      - blocker
      - No fixed tail. CG is sized for the dark, where the leakage of MT
-       and the stack sets the tail at 0.25 to 0.55 pA against a few fA
-       of emitter current.
+       and the stack sets the tail at 0.25 to 0.55 pA against the few fA
+       of emitter current that the benches' gmin of 1e-15 S carries.
      - ``loop`` bench with no photocurrent and at 10 fA: at least 64.0
-       and 65.2 degrees (ff, R9). A fixed tail of 10 pA on an earlier
-       sizing read 7.9 degrees at 10 fA (tt, schematic, R10). The fault
-       ``cg_small`` draws CG 3 / 3 um, and fails receptor_stability with
-       31.0 degrees with no photocurrent at ff while every decade from
-       1 pA to 10 nA holds 80 degrees or more (R11).
+       and 65.2 degrees (ff, R9). With the models' own leakage alone the
+       loop at 27 C has no gain with no photocurrent. A fixed tail of
+       10 pA on an earlier sizing read 7.9 degrees at 10 fA (tt,
+       schematic, R10). The fault ``cg_small`` draws CG 3 / 3 um, and
+       fails receptor_stability with 31.0 degrees with no photocurrent
+       at ff while every decade from 1 pA to 10 nA holds 80 degrees or
+       more (R11).
    * - 21
      - A dark run that ends below 1 pA of emitter current never ends at
        ff 85 C, where the collector-base leakage holds the emitter near

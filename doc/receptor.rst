@@ -17,7 +17,7 @@ MPE, so the emitter is held still while the photocurrent changes. MPA
 copies the emitter current into a stack of two diode-connected nfets, and
 OUT is the voltage at the top of the stack. The tail of the gain stage,
 MT, copies half the current of the lower stack nfet, so the speed of the
-loop follows the light from the dark to 100 nA.
+loop follows the light from 10 fA to 100 nA.
 
 The ports are listed below.
 
@@ -129,7 +129,8 @@ level:
   margin.
 
 No fixed tail is added, because the dark sets the second ratio. There the
-emitter current is the leakage into the emitter, 2.5 fA at tt on the
+emitter current is the current that the benches' gmin of 1e-15 S carries
+across the reverse-biased junctions (section 3), 2.5 fA at tt on the
 extracted receptor (half the floor that the kick bench prints, L11),
 while MT still carries 0.25 to 0.55 pA at tt, ss and ff (L15). MN1
 carries 0.14 to 0.16 pA, nearly all of it drain leakage into the stack,
@@ -320,7 +321,15 @@ Sensitive electronic photoreceptor, Section 4, gives.
 Every bench of the receptor sets gmin to 1e-15 S in its deck, because
 ngspice's default of 1e-12 S across the reverse-biased collector-base and
 MPE drain junctions raises the base current at 10 pA from 10.00 to
-10.89 pA (tt, schematic operating point, L10).
+10.89 pA (tt, schematic operating point, L10). With no photocurrent the
+current that 1e-15 S carries across those junctions is what holds the
+loop, so every figure with no photocurrent (loop, kick and start-up) is
+set by it. With the models' own leakage alone, the loop at 27 C has no
+gain in total darkness, so the emitter leaves its reference and g rests
+on VDD. That state breaks no row of the specification, because a loop
+gain below unity at every frequency is no instability, the transfer rows
+start at 10 pA and the reference receptor is fed a reference current.
+From 10 fA up the loop holds at every corner (section 4).
 
 The benches and where each runs are listed below.
 
@@ -501,7 +510,8 @@ below, in degrees and Hz.
 
 With no photocurrent at ff_hot the collector-base leakage of about 1 pA
 sets the light, so the loop crosses near its 1 pA value. At 27 C the
-leakage into the emitter is a few fA, and the crossing falls below 1 Hz.
+current with no photocurrent is that of the benches' gmin (section 3),
+and the crossing falls below 1 Hz.
 
 The kick bench's other figures are listed below. The dark run ends on
 its floor only at ff_hot, and at the 10 s limit at the other corners,

@@ -11,7 +11,7 @@ emitter is held by a differential gain stage on a pfet mirror, with the
 mirrored current turned into a logarithmic voltage by a two-nfet
 subthreshold stack. It is sized by hand in `sizing/receptor.toml`. The
 gain stage's tail copies the stack current, so the emitter loop follows
-the light from the dark to 100 nA, and MIM capacitance on the base and
+the light from 10 fA to 100 nA, and MIM capacitance on the base and
 an nfet capacitor on the mirror gate set its crossing. `doc/receptor.rst`
 gives the loop analysis and the sign-off figures.
 
