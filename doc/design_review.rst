@@ -372,7 +372,7 @@ that review alone, because the loop bench already gives the margin.
        and the stack sets the tail at 0.25 to 0.55 pA against the few fA
        of emitter current that the benches' gmin of 1e-15 S carries.
      - ``loop`` bench with no photocurrent and at 10 fA: at least 64.0
-       and 65.2 degrees (ff, R9). With the models' own leakage alone the
+       and 65.2 degrees (ff, R9). With the models' leakage alone the
        loop at 27 C has no gain with no photocurrent. A fixed tail of
        10 pA on an earlier sizing read 7.9 degrees at 10 fA (tt,
        schematic, R10). The fault ``cg_small`` draws CG 3 / 3 um, and

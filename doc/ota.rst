@@ -66,7 +66,8 @@ only at 0.372 V a side, and at 0.35 V a side it is still 65.6 dB
 at 0.314 V a side, and at 0.35 V a side the gain is 57.7 dB, still above
 the 50 dB of the dc_gain row. In the read the summing nodes rise with
 the signal plate, which shrinks the input pair's drain-source voltage,
-and at full scale the gain falls below 50 dB at ff_hot.
+and at full scale the gain falls below 50 dB at ff_hot. The dc_gain row
+is taken at balance, where it holds.
 
 The input common mode must stay near VCM. With the inputs tied and swept,
 the tail current falls by 10% at 0.71, 0.72, 0.71 and 0.69 V at tt, ss,
@@ -122,9 +123,9 @@ cm_error_mismatch row at tt. In the gain-4 stage the output common mode
 of some of the 40 fixed-seed samples lies more than 30 mV from 0.9 V,
 because the mismatch of MDC, the sense sinks, the loads and the tail
 reaches the output through the small transconductance of the degenerated
-sense pairs (Design review of the architecture, finding 25). The crossing
-study is not run yet, and at its crossing ss -40 C 1.62 V the output
-common mode in the read misses the cm_error row.
+sense pairs (Design review of the architecture, section 7, finding 25).
+The crossing study is not run yet, and at its crossing ss -40 C 1.62 V
+the output common mode in the read misses the cm_error row.
 
 1.4 Start-up and power-down
 ---------------------------
@@ -432,9 +433,8 @@ below VCM. At 0.4 V a side the gain falls to 45.5 to 59.4 dB. The
 common-mode loop, probed by a series source between the diode and the
 load gates (O4), has 63.9 to 66.3 dB of DC gain of the right sign, a
 crossing of 1.15 to 1.57 MHz and 87.4 degrees of margin at every corner.
-Neither the cmfb nor the cm bench is built yet. The offset bench is not
-built yet either, and the schematic misses the 2 mV offset_sigma stretch
-row.
+The cmfb and offset benches are not built yet, and the schematic misses
+the 2 mV offset_sigma stretch row.
 
 5. Runs behind the figures
 ==========================

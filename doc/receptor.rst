@@ -321,15 +321,14 @@ Sensitive electronic photoreceptor, Section 4, gives.
 Every bench of the receptor sets gmin to 1e-15 S in its deck, because
 ngspice's default of 1e-12 S across the reverse-biased collector-base and
 MPE drain junctions raises the base current at 10 pA from 10.00 to
-10.89 pA (tt, schematic operating point, L10). With no photocurrent the
-current that 1e-15 S carries across those junctions is what holds the
-loop, so every figure with no photocurrent (loop, kick and start-up) is
-set by it. With the models' own leakage alone, the loop at 27 C has no
-gain in total darkness, so the emitter leaves its reference and g rests
-on VDD. That state breaks no row of the specification, because a loop
-gain below unity at every frequency is no instability, the transfer rows
-start at 10 pA and the reference receptor is fed a reference current.
-From 10 fA up the loop holds at every corner (section 4).
+10.89 pA (tt, schematic operating point, L10). At 27 C with no
+photocurrent, the current that 1e-15 S carries across those junctions is
+what holds the loop, and it sets the loop, kick and start-up figures
+there. With the models' leakage alone the loop at 27 C has no gain in
+total darkness. The emitter then leaves its reference and g rests on
+VDD. That state breaks no row of the specification, because a loop gain
+below unity at all frequencies is no instability, the transfer rows start
+at 10 pA and the reference receptor is fed a reference current.
 
 The benches and where each runs are listed below.
 
